@@ -1,0 +1,82 @@
+OLOWUR overstress bench: each band at its largest input, RXEN high and low
+.include receiver.spice
+.include dual_tank.spice
+
+* large signals, so the default tolerances serve
+.param amp=1 fin=433e6 trxen=3u
+.csparam vdd={vdd}
+
+vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} 4u)
+rsrc antenna tank_a 50
+xtank tank_a tank_b 0 dual_tank
+cdec dec 0 5f
+cdphase dphase 0 5f
+
+.control
+set num_threads=1
+let worst = 0
+
+* 1 V peak with RXEN high, 2 V peak with RXEN low, at each band
+foreach case 1 2 3 4
+  set fb = 433e6
+  set node = tank_a
+  set vwant = 1
+  set tr = 3u
+  if $case > 2
+    set fb = 915e6
+    set node = tank_b
+  end
+  if $case = 2 | $case = 4
+    set vwant = 2
+    set tr = 1
+  end
+  alterparam fin=$fb
+  alterparam trxen=$tr
+  reset
+  ac lin 1 $fb $fb
+  let amplitude = $vwant / abs(v($node))
+  set av = "$&amplitude"
+  alterparam amp=$av
+  reset
+  tran 0.1n 14u 0 0.05n
+
+  * every terminal pair of the devices that the tank nodes reach: rectifier diodes, wells,
+  * shunts, coupling capacitors and clamp, and the mux switches
+  let peak = 0
+  foreach side a b
+    foreach stage 1 2 3 4
+      let p = v(xcore.xrect{$side}.xst{$stage}.p)
+      let n = v(xcore.xrect{$side}.xst{$stage}.n)
+      if $stage = 1
+        let low = 0 * p
+      else
+        let low = v(xcore.xrect{$side}.h{$stage - 1})
+      end
+      if $stage = 4
+        let high = v(xcore.rect_{$side})
+      else
+        let high = v(xcore.xrect{$side}.h{$stage})
+      end
+      let gate = v(xcore.xrect{$side}.rxenb)
+      let rail = v(vdd)
+      let input = v(tank_{$side})
+      let pairs = vecmax(abs(p - low)) vecmax(abs(high - p)) vecmax(abs(n - low)) vecmax(abs(high - n))
+      let wells = vecmax(abs(rail - low)) vecmax(abs(rail - p)) vecmax(abs(rail - n))
+      let shunts = vecmax(abs(gate - p)) vecmax(abs(gate - n)) vecmax(abs(gate - high)) vecmax(abs(high - low))
+      let bodies = vecmax(abs(p)) vecmax(abs(n)) vecmax(abs(high)) vecmax(abs(input - p))
+      let here = vecmax(pairs) vecmax(wells) vecmax(shunts) vecmax(bodies)
+      let peak = vecmax(peak) vecmax(here)
+      let peak = vecmax(peak)
+    end
+    let rect = v(xcore.rect_{$side})
+    let peak = vecmax(peak) vecmax(abs(rect)) vecmax(abs(rail - rect))
+    let peak = vecmax(peak)
+  end
+  echo "case $case: $&peak V"
+  let worst = vecmax(worst) vecmax(peak)
+  let worst = vecmax(worst)
+end
+let max_device_v = worst
+print max_device_v
+.endc
+.end

@@ -1,0 +1,251 @@
+comparator resolve bench
+.param vcm=0.1
+.param vdiff=0
+.param code_a=0
+.param code_b=0
+.param period=1u
+
+vsupply vdd 0 {vdd}
+vcode code_vdd 0 {vdd}
+vload load_vdd 0 {vdd}
+
+xdut ina inb ck rxs da0 da1 da2 da3 da4 db0 db1 db2 db3 db4 outa outb dec vdd 0 comparator
+
+* clock and footer enable
+vclock clock_source 0 pulse(0 {vdd} {period/2} 1n 1n {period/2-1n} {period})
+rclock clock_source ck 1k
+vrxs rxs_source 0 {vdd}
+rrxs rxs_source rxs 1k
+
+* inputs, the pair kept within 0 to 0.45 V
+.param center={min(max(vcm, abs(vdiff)/2), 0.45-abs(vdiff)/2)}
+vina source_a 0 {center+vdiff/2}
+vinb source_b 0 {center-vdiff/2}
+rina source_a switch_a 2k
+rinb source_b switch_b 2k
+
+* sampling switches, open while ck is high
+vsample_n sample_n 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
+xsample_an switch_a sample_n ina 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsample_ap switch_a ck ina load_vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsample_bn switch_b sample_n inb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsample_bp switch_b ck inb load_vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+cwire_a ina 0 2f
+cwire_b inb 0 2f
+
+* next-stage inverter
+.subckt bench_inverter in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends bench_inverter
+
+* strong code drivers, because a 0.42/0.35 pull-up costs the msb 0.3 lsb
+.subckt code_driver in out vdd vss
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+.ends code_driver
+
+* code bits
+.param a0={code_a-2*floor(code_a/2)}
+.param a1={floor(code_a/2)-2*floor(code_a/4)}
+.param a2={floor(code_a/4)-2*floor(code_a/8)}
+.param a3={floor(code_a/8)-2*floor(code_a/16)}
+.param a4={floor(code_a/16)-2*floor(code_a/32)}
+.param b0={code_b-2*floor(code_b/2)}
+.param b1={floor(code_b/2)-2*floor(code_b/4)}
+.param b2={floor(code_b/4)-2*floor(code_b/8)}
+.param b3={floor(code_b/8)-2*floor(code_b/16)}
+.param b4={floor(code_b/16)-2*floor(code_b/32)}
+vca0 na0 0 {vdd*(1-a0)}
+vca1 na1 0 {vdd*(1-a1)}
+vca2 na2 0 {vdd*(1-a2)}
+vca3 na3 0 {vdd*(1-a3)}
+vca4 na4 0 {vdd*(1-a4)}
+vcb0 nb0 0 {vdd*(1-b0)}
+vcb1 nb1 0 {vdd*(1-b1)}
+vcb2 nb2 0 {vdd*(1-b2)}
+vcb3 nb3 0 {vdd*(1-b3)}
+vcb4 nb4 0 {vdd*(1-b4)}
+xca0 na0 da0 code_vdd 0 code_driver
+xca1 na1 da1 code_vdd 0 code_driver
+xca2 na2 da2 code_vdd 0 code_driver
+xca3 na3 da3 code_vdd 0 code_driver
+xca4 na4 da4 code_vdd 0 code_driver
+xcb0 nb0 db0 code_vdd 0 code_driver
+xcb1 nb1 db1 code_vdd 0 code_driver
+xcb2 nb2 db2 code_vdd 0 code_driver
+xcb3 nb3 db3 code_vdd 0 code_driver
+xcb4 nb4 db4 code_vdd 0 code_driver
+cwire_da4 da4 0 2f
+cwire_db4 db4 0 2f
+
+* next stages
+xload_a outa load_a load_vdd 0 bench_inverter
+xload_b outb load_b load_vdd 0 bench_inverter
+xload_dec dec load_dec load_vdd 0 bench_inverter
+cload_a outa 0 2f
+cload_b outb 0 2f
+cload_dec dec 0 2f
+
+* gear and a tight reltol, because trapezoidal ringing on the held inputs reaches 0.2 mV
+.options method=gear reltol=1e-4
+.ic v(dec)=0
+.nodeset v(dec)=0
+
+.control
+set num_threads=1
+option noinit
+save v(ck) v(outa) v(outb) v(dec) v(ina) v(inb) v(vdd) i(vsupply) i(vcode)
+
+* supply level and reset leakage
+op
+set supply = $&v(vdd)
+let reset_current = i(vsupply)
+set leakage = $&reset_current
+destroy all
+setplot const
+let half = $supply/2
+let limit = 0.128
+let valid = 1
+
+* threshold searches, period 1 us, the decision at 1.5 us is read
+let count = 0
+foreach test code_a=0 code_a=1 code_a=8 code_a=15 code_a=16 code_a=30 code_a=31 code_b=8 code_b=31
+  alterparam code_a=0
+  alterparam code_b=0
+  alterparam $test
+  let low = -limit
+  let high = limit
+  let step = 0
+  while step < 12
+    let middle = (low + high)/2
+    alterparam vdiff=$&middle
+    reset
+    tran 2n 1.99u
+    let last = v(dec)[length(v(dec))-1]
+    set decision = $&last
+    destroy all
+    setplot const
+    if $decision > half
+      let high = middle
+    else
+      let low = middle
+    end
+    let step = step + 1
+  end
+  if low <= -limit or high >= limit
+    let valid = 0
+    echo "note: no threshold within the search range for $test"
+  end
+  set index = $&count
+  let threshold_$index = (low + high)/2
+  let count = count + 1
+end
+
+* a test at code 31, 1 mV beyond its threshold
+alterparam code_a=31
+alterparam code_b=0
+let overdrive = threshold_6 + 0.001
+alterparam vdiff=$&overdrive
+reset
+tran 2n 2.49u
+meas tran peak_a max v(outa) from=1.5u to=2u
+let late_a = v(dec)[length(v(dec))-1]
+let rest_a = v(outa)[length(v(outa))-1]
+set peak = $&peak_a
+set late = $&late_a
+set rest = $&rest_a
+let delay_a = 0
+if $peak > half
+  meas tran edge_to_flag_a trig v(ck) val=$&half td=1.4u rise=1 targ v(outa) val=$&half td=1.4u rise=1
+  let delay_a = edge_to_flag_a
+end
+set delay = $&delay_a
+destroy all
+setplot const
+let held = 1
+if $peak <= half
+  let valid = 0
+  echo "note: no a flag in the high half"
+end
+if $late < 0.9*$supply or $rest > 0.1*$supply
+  let held = 0
+end
+let delay_a_ns = $delay*1e9
+
+* b test at code 31, 1 mV beyond its threshold
+alterparam code_a=0
+alterparam code_b=31
+let overdrive = threshold_8 - 0.001
+alterparam vdiff=$&overdrive
+reset
+tran 2n 2.49u
+meas tran peak_b max v(outb) from=1.5u to=2u
+let late_b = v(dec)[length(v(dec))-1]
+let rest_b = v(outb)[length(v(outb))-1]
+set peak = $&peak_b
+set late = $&late_b
+set rest = $&rest_b
+let delay_b = 0
+if $peak > half
+  meas tran edge_to_flag_b trig v(ck) val=$&half td=1.4u rise=1 targ v(outb) val=$&half td=1.4u rise=1
+  let delay_b = edge_to_flag_b
+end
+set delay = $&delay_b
+destroy all
+setplot const
+if $peak <= half
+  let valid = 0
+  echo "note: no b flag in the high half"
+end
+if $late > 0.1*$supply or $rest > 0.1*$supply
+  let held = 0
+end
+let delay_b_ns = $delay*1e9
+
+* idle a test at code 8, equal inputs
+alterparam code_a=8
+alterparam code_b=0
+alterparam vdiff=0
+reset
+tran 2n 2.49u
+meas tran core_charge integ i(vsupply) from=1.45u to=2.45u
+meas tran code_charge integ i(vcode) from=1.45u to=2.45u
+meas tran a_before find v(ina) at=1.49u
+meas tran b_before find v(inb) at=1.49u
+meas tran a_after find v(ina) at=1.99u
+meas tran b_after find v(inb) at=1.99u
+let charge = core_charge + code_charge
+let kick = (a_after - b_after) - (a_before - b_before)
+let common = (a_after + b_after - a_before - b_before)/2
+set charge = $&charge
+set kick = $&kick
+set common = $&common
+destroy all
+setplot const
+
+* figures
+let thr_a_mv = threshold_2*1e3
+let thr_b_mv = threshold_7*1e3
+let thr_a31_mv = threshold_6*1e3
+let thr_b31_mv = threshold_8*1e3
+let step_1_mv = (threshold_1 - threshold_0)*1e3
+let step_16_mv = (threshold_4 - threshold_3)*1e3
+let step_31_mv = (threshold_6 - threshold_5)*1e3
+let charge_fc = -$charge*1e15
+let kick_uv = abs($kick)*1e6
+let kick_common_mv = $common*1e3
+let reset_leak_pa = -$leakage*1e12
+let dec_held = held
+if valid > 0
+  if delay_a_ns > delay_b_ns
+    let delay_ns = delay_a_ns
+  else
+    let delay_ns = delay_b_ns
+  end
+  print delay_ns delay_a_ns delay_b_ns
+  print thr_a_mv thr_b_mv thr_a31_mv thr_b31_mv step_1_mv step_16_mv step_31_mv
+end
+print charge_fc kick_uv kick_common_mv reset_leak_pa dec_held
+.endc
+.end

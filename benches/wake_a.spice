@@ -1,0 +1,4 @@
+OLOWUR wake A bench: a 433 MHz burst to WAKE_A
+.param band=0
+.include wake_body.spice
+.end

@@ -1,0 +1,107 @@
+* wake bench body: a burst of one band on the dual tank, stopped at the wake edge
+.include receiver.spice
+.include dual_tank.spice
+
+* pA rectifier currents against uA of displacement current: see the rectifier bench
+.options gmin=1e-15 reltol=1e-6 trtol=100
+
+.param vin_mv=100 amp=0.1
+.param fin={band ? 915e6 : 433e6}
+
+* the burst starts just after a decision of its own test (A at 12 us, B at 22 us),
+* and the run ends after the second decision of that test
+.param tburst={band ? 22.2u : 12.2u}
+.param tlast={band ? 43u : 33u}
+
+.csparam band={band}
+.csparam fin={fin}
+.csparam vin_mv={vin_mv}
+.csparam tburst={tburst}
+.csparam tlast={tlast}
+.csparam tclk={tclk}
+.csparam tclk0={tclk0}
+.csparam threshold={band ? 0.002*code_b : 0.002*code_a}
+.csparam vdd={vdd}
+
+* floating antenna, 50 ohm
+vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} {tburst})
+rsrc antenna tank_a 50
+xtank tank_a tank_b 0 dual_tank
+cdec dec 0 5f
+cdphase dphase 0 5f
+
+.control
+set num_threads=1
+save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.rect_a) v(xcore.rect_b)
+set fb = "$&fin"
+set tl = "$&tlast"
+let halfv = vdd / 2
+set half = "$&halfv"
+
+* source amplitude for vin_mv peak at the addressed tank node
+ac lin 1 $fb $fb
+if band = 0
+  let amplitude = vin_mv / 1000 / abs(v(tank_a))
+else
+  let amplitude = vin_mv / 1000 / abs(v(tank_b))
+end
+set av = "$&amplitude"
+alterparam amp=$av
+reset
+
+if band = 0
+  stop when v(wake_a) > $half
+else
+  stop when v(wake_b) > $half
+end
+let tmax = 1 / fin / 40
+set tms = "$&tmax"
+tran 0.1n $tl 0 $tms
+
+* the addressed node's amplitude and rectified difference
+let tend = time[length(time) - 1]
+let tw0 = tend - 0.2u
+set tws = "$&tw0"
+if band = 0
+  let node = v(tank_a)
+  let diff = v(xcore.rect_a) - v(xcore.rect_b)
+  let own = v(wake_a)
+  let other = v(wake_b)
+else
+  let node = v(tank_b)
+  let diff = v(xcore.rect_b) - v(xcore.rect_a)
+  let own = v(wake_b)
+  let other = v(wake_a)
+end
+set tes = "$&tend"
+meas tran node_pp pp node from=$tws to=$tes
+let vin_applied_mv = node_pp * 500
+print vin_applied_mv
+
+* a wake of the other band at any time is wrong
+meas tran other_max max other
+let wrong_wake = other_max > vdd / 2
+print wrong_wake
+
+* crossing of the code's threshold, the wake edge, and the latency at the worst clock phase
+let t_cross = -1
+let t_wake = -1
+set tbs = "$&tburst"
+set ths = "$&threshold"
+meas tran t_cross when diff=$ths rise=1 td=$tbs
+meas tran t_wake when own=$half rise=1
+meas tran diff_end avg diff from=$tws to=$tes
+let diff_end_mv = diff_end * 1000
+print diff_end_mv
+if t_cross > 0
+  let cross_us = (t_cross - tburst) * 1e6
+  print cross_us
+end
+let ratio = vin_applied_mv / vin_mv
+if t_cross > 0 & t_wake > 0 & ratio > 0.98 & ratio < 1.02
+  let edge = tclk0 + floor((t_wake - tclk0) / tclk) * tclk
+  let decision_ns = (t_wake - edge) * 1e9
+  let latency_us = (t_cross - tburst + 2 * tclk + t_wake - edge) * 1e6
+  print decision_ns latency_us
+end
+.endc
