@@ -18,7 +18,7 @@ cck ck 0 40f
 crxs rxs 0 3f
 cina ina 0 100f
 cinb inb 0 100f
-cckseq ckseq 0 20f
+cckseq ckseq 0 35f
 cdphase dphase 0 5f
 cwake_a wake_a 0 5f
 cwake_b wake_b 0 5f
@@ -54,6 +54,26 @@ vclock clock_source 0 pwl(
 + 380.002u 0 430u 0 430.002u {vdd} 480u {vdd} 480.002u 0 530u 0 530.002u {vdd} 580u {vdd}
 + 580.002u 0 630u 0 630.002u {vdd} 680u {vdd} 680.002u 0)
 rclock clock_source clk 2k
+
+* second divider on its own supply, clocked with 20 ns edges through 10k, for double toggles
+vsupply_slow vdd_slow 0 {vdd}
+xslow clk_slow rxen test ck_slow phase_slow dphase_slow enable_slow rxs_slow ckseq_slow vdd_slow 0 phase_divider
+cck_slow ck_slow 0 40f
+cphase_slow phase_slow 0 10f
+cdphase_slow dphase_slow 0 5f
+cenable_slow enable_slow 0 2f
+crxs_slow rxs_slow 0 3f
+cckseq_slow ckseq_slow 0 35f
+vclock_slow clock_slow_source 0 pwl(
++ 0u 0 5u 0 5.02u {vdd} 10u {vdd} 10.02u 0 15u 0 15.02u {vdd} 20u {vdd} 20.02u 0 25u 0 25.02u {vdd}
++ 30u {vdd} 30.02u 0 35u 0 35.02u {vdd} 40u {vdd} 40.02u 0 45u 0 45.02u {vdd} 50u {vdd} 50.02u 0 55u
++ 0 55.02u {vdd} 60u {vdd} 60.02u 0 65u 0 65.02u {vdd} 70u {vdd} 70.02u 0 75u 0 75.02u {vdd} 80u
++ {vdd} 80.02u 0 85u 0 85.02u {vdd} 90u {vdd} 90.02u 0 95u 0 95.02u {vdd} 100u {vdd} 100.02u 0 105u
++ 0 105.02u {vdd} 110u {vdd} 110.02u 0 115u 0 115.02u {vdd} 120u {vdd} 120.02u 0 125u 0 125.02u
++ {vdd} 130u {vdd} 130.02u 0 135u 0 135.02u {vdd} 140u {vdd} 140.02u 0 145u 0 145.02u {vdd} 150u
++ {vdd} 150.02u 0 155u 0 155.02u {vdd} 160u {vdd} 160.02u 0 165u 0 165.02u {vdd} 170u {vdd} 170.02u
++ 0 175u 0 175.02u {vdd} 180u {vdd} 180.02u 0)
+rclock_slow clock_slow_source clk_slow 10k
 
 * rxen rises 1 us into a high half, then a short low pulse in a high half, then two clears
 vrxen rxen_source 0 pwl(0 0 16u 0 16.002u {vdd}
@@ -131,6 +151,7 @@ save v(vdd) v(ck) v(phase) v(dphase) v(enable) v(ckseq) v(wake_a) v(wake_b)
 + v(ina) v(inb) v(rect_a) v(rect_b)
 + v(da0) v(da1) v(da2) v(da3) v(da4) v(db0) v(db1) v(db2) v(db3) v(db4)
 + v(xwake.set_a) v(xwake.set_b) i(vsupply) i(vprobe_a) i(vprobe_b)
++ v(rxs) v(phase_slow) v(dphase_slow) v(enable_slow) v(rxs_slow) v(ckseq_slow)
 tran 10n 800u 0 500n
 
 let supply = v(vdd)[0]
@@ -143,6 +164,16 @@ meas tran phase_move_30 when v(phase)=$half_level fall=1 from=29.9u to=30.1u
 meas tran ck_fall_60 when v(ck)=$half_level fall=1 from=59.9u to=60.1u
 meas tran enable_rise_60 when v(enable)=$half_level rise=1 from=59.9u to=60.1u
 let phase_margin_ps = (phase_move_30 - ck_fall_30)*1e12
+let low_tenth = 0.1*supply
+let high_tenth = 0.9*supply
+set low_level = "$&low_tenth"
+set high_level = "$&high_tenth"
+
+* sequencer clock edges into its 35 fF, 10 to 90 %
+meas tran ckseq_rise trig v(ckseq) val=$low_level rise=1 from=44.9u to=45.2u targ v(ckseq) val=$high_level rise=1 from=44.9u to=45.2u
+meas tran ckseq_fall trig v(ckseq) val=$high_level fall=1 from=49.9u to=50.2u targ v(ckseq) val=$low_level fall=1 from=49.9u to=50.2u
+let ckseq_rise_ps = ckseq_rise*1e12
+let ckseq_fall_ps = ckseq_fall*1e12
 let enable_margin_ps = (enable_rise_60 - ck_fall_60)*1e12
 
 * energy over two 10 kHz periods at codes 30 and 15, two more at codes 8, then leakage with the clock stopped
@@ -161,23 +192,48 @@ let switching_pj = energy_pj - leak_nw*0.1
 let mux_leak_a_pa = probe_a*1e12
 let mux_leak_b_pa = probe_b*1e12
 
+* divider edges, counted on both dividers up to 200 us, and any second edge of a signal within 100 ns
+let points = length(time)
+let n_last = points - 1
+let any_crossing = 0*time[1,n_last]
+foreach signal phase dphase enable rxs ckseq phase_slow dphase_slow enable_slow rxs_slow ckseq_slow
+  let above = v($signal) gt half
+  let crossing_$signal = abs(above[1,n_last] - above[0,n_last - 1])
+  let any_crossing = any_crossing + crossing_$signal
+  let last_$signal = -1
+  let edges_$signal = 0
+end
+let double_toggles = 0
+
 * wake edges over the whole run on the raw time points, the only right ones are wake_a at 115.1 us and wake_b at 155.1 us,
-* and the highest set pulse from 3 to 30 ns after each falling clk edge of the 100 kHz part, once ck is low
+* and the highest set pulse from 1.5 ns after ck falls to 30 ns after each falling clk edge of the 100 kHz part
+* the window follows ck, because the clock input's hysteresis delays ck by up to 3 ns at ss_cold
 let wake_a = v(wake_a)
 let wake_b = v(wake_b)
-let points = length(time)
 let set_a = v(xwake.set_a)
 let set_b = v(xwake.set_b)
 let right_a = 0
 let right_b = 0
 let wrong_edges = 0
 let set_glitch = 0
+let ck_late = ck_fall_30 - 30u + 1.5n
+let glitch_start = 3n + (ck_late - 3n)*(ck_late gt 3n)
 let i = 1
 while i < points
   let since_fall = time[i] - 10u*floor(time[i]/10u)
-  if time[i] lt 180u & since_fall gt 3n & since_fall lt 30n
+  if time[i] lt 180u & since_fall gt glitch_start & since_fall lt 30n
     let set_glitch = set_glitch + (set_a[i] - set_glitch)*(set_a[i] gt set_glitch)
     let set_glitch = set_glitch + (set_b[i] - set_glitch)*(set_b[i] gt set_glitch)
+  end
+  if any_crossing[i-1] gt 0 & time[i] lt 200u
+    foreach signal phase dphase enable rxs ckseq phase_slow dphase_slow enable_slow rxs_slow ckseq_slow
+      let crossed = crossing_$signal
+      if crossed[i-1] gt 0
+        let double_toggles = double_toggles + ((time[i] - last_$signal) lt 100n)
+        let last_$signal = time[i]
+        let edges_$signal = edges_$signal + 1
+      end
+    end
   end
   if wake_a[i] > half & wake_a[i-1] <= half
     if time[i] > 115u & time[i] < 115.5u
@@ -205,6 +261,12 @@ set enable_timing = "$&enable_timing"
 let right_edges = (right_a eq 1) & (right_b eq 1)
 set right_edges = "$&right_edges"
 echo false_wakes = $&wrong_edges
+echo double_toggles = $&double_toggles
+let slow_edges_match = (edges_phase eq edges_phase_slow) & (edges_dphase eq edges_dphase_slow) & (edges_enable eq edges_enable_slow) & (edges_rxs eq edges_rxs_slow) & (edges_ckseq eq edges_ckseq_slow)
+echo slow_edges_match = $&slow_edges_match
+set slow_edges_match = "$&slow_edges_match"
+echo ckseq_rise_ps = $&ckseq_rise_ps
+echo ckseq_fall_ps = $&ckseq_fall_ps
 let set_glitch_mv = set_glitch*1e3
 echo set_glitch_mv = $&set_glitch_mv
 echo phase_margin_ps = $&phase_margin_ps
@@ -219,6 +281,7 @@ echo mux_leak_b_pa = $&mux_leak_b_pa
 
 * logic levels on a 10 ns grid
 linearize v(ck) v(phase) v(dphase) v(enable) v(ckseq) v(wake_a) v(wake_b) v(ina) v(inb) v(rect_a) v(rect_b)
++ v(phase_slow) v(dphase_slow) v(enable_slow) v(ckseq_slow)
 + v(da0) v(da1) v(da2) v(da3) v(da4) v(db0) v(db1) v(db2) v(db3) v(db4)
 
 * expected levels: first decision after rxen, test in and out, rxen pulse, wakes
@@ -236,7 +299,15 @@ compose times_wake_a values 115u 116u 131u 133u 171u 173u
 compose levels_wake_a values 0 1 1 0 0 0
 compose times_wake_b values 131u 133u 156u 171u 173u
 compose levels_wake_b values 0 0 1 1 0
-foreach signal ck phase dphase enable ckseq wake_a wake_b
+let times_phase_slow = times_phase
+let levels_phase_slow = levels_phase
+let times_dphase_slow = times_dphase
+let levels_dphase_slow = levels_dphase
+let times_enable_slow = times_enable
+let levels_enable_slow = levels_enable
+let times_ckseq_slow = times_ckseq
+let levels_ckseq_slow = levels_ckseq
+foreach signal ck phase dphase enable ckseq wake_a wake_b phase_slow dphase_slow enable_slow ckseq_slow
   let check_times = times_$signal
   let check_levels = levels_$signal
   let waveform = v($signal)
@@ -252,6 +323,7 @@ let phase_ok = ok_ck & ok_phase & $phase_timing
 let dphase_ok = ok_dphase
 let enable_ok = ok_enable & $enable_timing
 let ckseq_ok = ok_ckseq
+let slow_ok = ok_phase_slow & ok_dphase_slow & ok_enable_slow & ok_ckseq_slow & $slow_edges_match
 
 * codes: a period, b period, both again in test mode, then back, all at full swing
 compose code_times values 24u 34u 44u 54u 64u 74u
@@ -298,6 +370,7 @@ echo phase_ok = $&phase_ok
 echo dphase_ok = $&dphase_ok
 echo enable_ok = $&enable_ok
 echo ckseq_ok = $&ckseq_ok
+echo slow_ok = $&slow_ok
 echo codes_ok = $&codes_ok
 echo mux_ok = $&mux_ok
 echo wake_ok = $&wake_ok

@@ -3,15 +3,15 @@ OLOWUR common-mode bench: equal 433 MHz tones on both rectifier inputs, codes at
 * rectifier accuracy as in the rectifier bench, step at 1/40 of the rf period
 .options gmin=1e-15 reltol=1e-6 trtol=100
 
-* rxen rises 1 us into a high half; 10 us of settling, then the decisions at 22, 32, 42 and 52 us
+* rxen rises 1 us into a high half; 10 us of settling, then the decisions at 20, 30, 40 and 50 us
 .param amp=0.1 vin_mv=100 fin=433e6
 .csparam vin_mv={vin_mv}
 .csparam vdd={vdd}
 
 * one 50 ohm source on each rectifier input, in phase
-vrfa srca 0 dc 0 ac 1 sin(0 {amp} {fin} 0.5u)
+vrfa srca 0 dc 0 ac 1 sin(0 {amp} {fin} 1u)
 rsrca srca tank_a 50
-vrfb srcb 0 dc 0 sin(0 {amp} {fin} 0.5u)
+vrfb srcb 0 dc 0 sin(0 {amp} {fin} 1u)
 rsrcb srcb tank_b 50
 cdec dec 0 5f
 cdphase dphase 0 5f
@@ -24,16 +24,16 @@ let amplitude = vin_mv / 1000 / abs(v(tank_a))
 set av = "$&amplitude"
 alterparam amp=$av
 reset
-tran 0.1n 53u 0 57.7p
-meas tran pp_a pp v(tank_a) from=52u to=53u
-meas tran pp_b pp v(tank_b) from=52u to=53u
+tran 0.1n 51u 0 57.7p
+meas tran pp_a pp v(tank_a) from=50u to=51u
+meas tran pp_b pp v(tank_b) from=50u to=51u
 let vin_a_mv = pp_a * 500
 let vin_b_mv = pp_b * 500
 print vin_a_mv vin_b_mv
 let diff = (v(xcore.rect_a) - v(xcore.rect_b)) * 1000
-meas tran diff_mv avg diff from=51.9u to=52u
-meas tran peak_a max v(wake_a) from=13u to=53u
-meas tran peak_b max v(wake_b) from=13u to=53u
+meas tran diff_mv avg diff from=49.9u to=50u
+meas tran peak_a max v(wake_a) from=11u to=51u
+meas tran peak_b max v(wake_b) from=11u to=51u
 let wakes = (peak_a > vdd / 2) + (peak_b > vdd / 2)
 print wakes
 .endc

@@ -3,10 +3,10 @@ OLOWUR overstress bench: each band at its largest input, RXEN high and low
 .include dual_tank.spice
 
 * large signals, so the default tolerances serve
-.param amp=1 fin=433e6 trxen=3u
+.param amp=1 fin=433e6
 .csparam vdd={vdd}
 
-vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} 4u)
+vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} 2u)
 rsrc antenna tank_a 50
 xtank tank_a tank_b 0 dual_tank
 cdec dec 0 5f
@@ -16,12 +16,12 @@ cdphase dphase 0 5f
 set num_threads=1
 let worst = 0
 
-* 1 V peak with RXEN high, 2 V peak with RXEN low, at each band
+* 1 V peak with RXEN high, 2 V peak with RXEN low, at each band, 10 us each
 foreach case 1 2 3 4
   set fb = 433e6
   set node = tank_a
   set vwant = 1
-  set tr = 3u
+  set tr = 1u
   if $case > 2
     set fb = 915e6
     set node = tank_b
@@ -38,7 +38,9 @@ foreach case 1 2 3 4
   set av = "$&amplitude"
   alterparam amp=$av
   reset
-  tran 0.1n 14u 0 0.05n
+  let tmax = 1 / $fb / 20
+  set tms = "$&tmax"
+  tran 0.1n 12u 0 $tms
 
   * every terminal pair of the devices that the tank nodes reach: rectifier diodes, wells,
   * shunts, coupling capacitors and clamp, and the mux switches
@@ -47,10 +49,12 @@ foreach case 1 2 3 4
     foreach stage 1 2 3 4
       let p = v(xcore.xrect{$side}.xst{$stage}.p)
       let n = v(xcore.xrect{$side}.xst{$stage}.n)
+      let below = $stage - 1
+      set lower = "$&below"
       if $stage = 1
         let low = 0 * p
       else
-        let low = v(xcore.xrect{$side}.h{$stage - 1})
+        let low = v(xcore.xrect{$side}.h{$lower})
       end
       if $stage = 4
         let high = v(xcore.rect_{$side})

@@ -1,7 +1,7 @@
 * receiver fixture: the core with its supply, clock, enables and code pins
 .include ../spice/olowur_core.spice
 
-.param tclk=10u tclk0=2u trxen=3u code_a=8 code_b=8
+.param tclk=10u tclk0=0 trxen=1u code_a=8 code_b=8
 
 * code pins, one bit each
 .param ca0={code_a-2*floor(code_a/2)} ca1={floor(code_a/2)-2*floor(code_a/4)}

@@ -24,12 +24,8 @@ vinb source_b 0 {center-vdiff/2}
 rina source_a switch_a 2k
 rinb source_b switch_b 2k
 
-* sampling switches, open while ck is high
-vsample_n sample_n 0 pulse({vdd} 0 {period/2} 1n 1n {period/2-1n} {period})
-xsample_an switch_a sample_n ina 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsample_ap switch_a ck ina load_vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsample_bn switch_b sample_n inb 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsample_bp switch_b ck inb load_vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* input mux on its rectifier path, opening while ck is high
+xmux switch_a switch_b 0 0 0 ck ina inb load_vdd 0 input_mux
 cwire_a ina 0 2f
 cwire_b inb 0 2f
 
@@ -156,11 +152,24 @@ set peak = $&peak_a
 set late = $&late_a
 set rest = $&rest_a
 let delay_a = 0
+let kick_flag_a = 0
+let kick_end_a = 0
+let hold_gain_a = 0
 if $peak > half
   meas tran edge_to_flag_a trig v(ck) val=$&half td=1.4u rise=1 targ v(outa) val=$&half td=1.4u rise=1
   let delay_a = edge_to_flag_a
+  let difference = v(ina) - v(inb)
+  meas tran held_a find difference at=1.49u
+  meas tran flagged_a find difference when v(outa)=$&half td=1.4u rise=1
+  meas tran ended_a find difference at=1.99u
+  let kick_flag_a = flagged_a - held_a
+  let kick_end_a = ended_a - held_a
+  let hold_gain_a = flagged_a/held_a
 end
 set delay = $&delay_a
+set kick_flag = $&kick_flag_a
+set kick_end = $&kick_end_a
+set hold_gain = $&hold_gain_a
 destroy all
 setplot const
 let held = 1
@@ -172,6 +181,9 @@ if $late < 0.9*$supply or $rest > 0.1*$supply
   let held = 0
 end
 let delay_a_ns = $delay*1e9
+let kick_flag_a_uv = $kick_flag*1e6
+let kick_end_a_uv = $kick_end*1e6
+let hold_gain_a = $hold_gain
 
 * b test at code 31, 1 mV beyond its threshold
 alterparam code_a=0
@@ -187,11 +199,24 @@ set peak = $&peak_b
 set late = $&late_b
 set rest = $&rest_b
 let delay_b = 0
+let kick_flag_b = 0
+let kick_end_b = 0
+let hold_gain_b = 0
 if $peak > half
   meas tran edge_to_flag_b trig v(ck) val=$&half td=1.4u rise=1 targ v(outb) val=$&half td=1.4u rise=1
   let delay_b = edge_to_flag_b
+  let difference = v(ina) - v(inb)
+  meas tran held_b find difference at=1.49u
+  meas tran flagged_b find difference when v(outb)=$&half td=1.4u rise=1
+  meas tran ended_b find difference at=1.99u
+  let kick_flag_b = flagged_b - held_b
+  let kick_end_b = ended_b - held_b
+  let hold_gain_b = flagged_b/held_b
 end
 set delay = $&delay_b
+set kick_flag = $&kick_flag_b
+set kick_end = $&kick_end_b
+set hold_gain = $&hold_gain_b
 destroy all
 setplot const
 if $peak <= half
@@ -202,6 +227,9 @@ if $late > 0.1*$supply or $rest > 0.1*$supply
   let held = 0
 end
 let delay_b_ns = $delay*1e9
+let kick_flag_b_uv = $kick_flag*1e6
+let kick_end_b_uv = $kick_end*1e6
+let hold_gain_b = $hold_gain
 
 * idle a test at code 8, equal inputs
 alterparam code_a=8
@@ -244,6 +272,7 @@ if valid > 0
     let delay_ns = delay_b_ns
   end
   print delay_ns delay_a_ns delay_b_ns
+  print kick_flag_a_uv kick_end_a_uv kick_flag_b_uv kick_end_b_uv hold_gain_a hold_gain_b
   print thr_a_mv thr_b_mv thr_a31_mv thr_b31_mv step_1_mv step_16_mv step_31_mv
 end
 print charge_fc kick_uv kick_common_mv reset_leak_pa dec_held

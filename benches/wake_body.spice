@@ -8,16 +8,19 @@
 .param vin_mv=100 amp=0.1
 .param fin={band ? 915e6 : 433e6}
 
-* the burst starts just after a decision of its own test (A at 12 us, B at 22 us),
-* and the run ends after the second decision of that test
-.param tburst={band ? 22.2u : 12.2u}
-.param tlast={band ? 43u : 33u}
+* the burst starts just after a decision of its own test (A at 10 us, B at 20 us).
+* The run ends after the second decision of that test, or after the other test's
+* decision when the difference has not crossed the threshold within a period:
+* the latency is then beyond two periods plus one, which is the limit.
+.param tburst={band ? 20.2u : 10.2u}
+.param tlast={band ? 41u : 31u}
 
 .csparam band={band}
 .csparam fin={fin}
 .csparam vin_mv={vin_mv}
 .csparam tburst={tburst}
 .csparam tlast={tlast}
+.csparam tcheck={tburst+tclk+0.3u}
 .csparam tclk={tclk}
 .csparam tclk0={tclk0}
 .csparam threshold={band ? 0.002*code_b : 0.002*code_a}
@@ -50,13 +53,33 @@ alterparam amp=$av
 reset
 
 if band = 0
-  stop when v(wake_a) > $half
+  stop when v(wake_a) gt $half
 else
-  stop when v(wake_b) > $half
+  stop when v(wake_b) gt $half
 end
+set tcs = "$&tcheck"
+stop when time gt $tcs
 let tmax = 1 / fin / 40
 set tms = "$&tmax"
 tran 0.1n $tl 0 $tms
+
+* go on to the second decision of the own test only if the difference has crossed
+if band = 0
+  let diff = v(xcore.rect_a) - v(xcore.rect_b)
+else
+  let diff = v(xcore.rect_b) - v(xcore.rect_a)
+end
+let crossed = vecmax(diff) > threshold
+let ended = time[length(time) - 1]
+if crossed & ended < tlast - 1n
+  delete all
+  if band = 0
+    stop when v(wake_a) gt $half
+  else
+    stop when v(wake_b) gt $half
+  end
+  resume
+end
 
 * the addressed node's amplitude and rectified difference
 let tend = time[length(time) - 1]
@@ -96,6 +119,9 @@ print diff_end_mv
 if t_cross > 0
   let cross_us = (t_cross - tburst) * 1e6
   print cross_us
+else
+  let no_cross_within_us = (tend - tburst) * 1e6
+  print no_cross_within_us
 end
 let ratio = vin_applied_mv / vin_mv
 if t_cross > 0 & t_wake > 0 & ratio > 0.98 & ratio < 1.02

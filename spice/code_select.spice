@@ -54,7 +54,8 @@ xgate_a3_pa gate_a3_n PHASE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad
 xgate_a3_pb gate_a3_n select_a3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_a3_na gate_a3_n PHASE gate_a3_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_a3_nb gate_a3_stack select_a3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_a3_p DA3 gate_a3_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* half the msb pullup for half its units
+xdrive_a3_p DA3 gate_a3_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_a3_n DA3 gate_a3_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit a4
@@ -66,7 +67,8 @@ xgate_a4_pa gate_a4_n PHASE VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad
 xgate_a4_pb gate_a4_n select_a4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_a4_na gate_a4_n PHASE gate_a4_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_a4_nb gate_a4_stack select_a4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_a4_p DA4 gate_a4_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.5 um pullup, 2.8 kohm at tt, holds the msb dac units at vdd while the regeneration nodes ramp
+xdrive_a4_p DA4 gate_a4_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_a4_n DA4 gate_a4_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit b0
@@ -114,7 +116,8 @@ xgate_b3_pa gate_b3_n phase_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 
 xgate_b3_pb gate_b3_n select_b3 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_b3_na gate_b3_n phase_n gate_b3_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_b3_nb gate_b3_stack select_b3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_b3_p DB3 gate_b3_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* half the msb pullup for half its units
+xdrive_b3_p DB3 gate_b3_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xdrive_b3_n DB3 gate_b3_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * bit b4
@@ -126,7 +129,8 @@ xgate_b4_pa gate_b4_n phase_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 
 xgate_b4_pb gate_b4_n select_b4 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_b4_na gate_b4_n phase_n gate_b4_stack VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xgate_b4_nb gate_b4_stack select_b4 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xdrive_b4_p DB4 gate_b4_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* 1.5 um pullup, 2.8 kohm at tt, holds the msb dac units at vdd while the regeneration nodes ramp
+xdrive_b4_p DB4 gate_b4_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xdrive_b4_n DB4 gate_b4_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates

@@ -1,11 +1,30 @@
 .subckt comparator INA INB CK RXS DA0 DA1 DA2 DA3 DA4 DB0 DB1 DB2 DB3 DB4 OUTA OUTB DEC VDD VSS
 
-* clock inverter
-xclock_p ck_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclock_n ck_n CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* tail clock
+* the tail turns on two slow inverter delays after ck rises, so the mux has
+* opened the sampling switch and the source takes no part in the edge. it
+* turns off at once when ck falls, before the switch closes again.
+xlate_1_p ck_n CK VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_1_n ck_n CK VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_2_p ck_late ck_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xlate_2_n ck_late ck_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtail_gate_pa tail_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_gate_pb tail_n ck_late VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail_gate_na tail_n CK tail_gate_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtail_gate_nb tail_gate_stack ck_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * tail switch, hvt against reset leakage
-xtail common ck_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtail common tail_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold capacitors, two units per input in the common centroid
+* the gates float while the common source jumps by about 1 V, so a linear
+* load to vss keeps them from being pulled up with it and holds the
+* difference against the regeneration kick. mim, because a mos gate at
+* 0 to 0.45 V is depleted and nonlinear.
+xhold_a1 INA VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xhold_b1 INB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xhold_b2 INB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xhold_a2 INA VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * input pair, 16 um2 per input for 4 mV sigma, 2x2 common centroid
 xinput_a1 drain_a INA common VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -24,15 +43,15 @@ xlatch_a regen_a regen_b latch_source VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=
 xlatch_b regen_b regen_a latch_source VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xfooter latch_source RXS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* reset low while ck is low
-xreset_drain_a drain_a ck_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_drain_b drain_b ck_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_regen_a regen_a ck_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_regen_b regen_b ck_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* reset low while the tail is off
+xreset_drain_a drain_a tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_drain_b drain_b tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_regen_a regen_a tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xreset_regen_b regen_b tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* fixed load, 14 um2 per node sets the 2 mV step
-xfixed_a VDD regen_a VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
-xfixed_b VDD regen_b VDD VDD sky130_fd_pr__pfet_01v8 w=3.5 l=4 ad=1.015 as=1.015 pd=7.58 ps=7.58
+* fixed load, 18 um2 per node sets the 2 mV step
+xfixed_a VDD regen_a VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
+xfixed_b VDD regen_b VDD VDD sky130_fd_pr__pfet_01v8 w=4.5 l=4 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
 * a set bit holds its units' diffusion at vdd, so they stay inverted and load
 * the node while it integrates, and a clear bit leaves them depleted.
@@ -129,7 +148,10 @@ xdec_n_n1 dec_n OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xdec_n_n2 dec_n DEC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * wire load estimates
-cwire_ck_n ck_n VSS 2f
+cwire_ck_n ck_n VSS 0.5f
+cwire_ck_late ck_late VSS 0.5f
+cwire_tail_n tail_n VSS 2f
+cwire_tail_gate_stack tail_gate_stack VSS 0.5f
 cwire_common common VSS 2f
 cwire_drain_a drain_a VSS 1f
 cwire_drain_b drain_b VSS 1f

@@ -1,0 +1,108 @@
+OLOWUR datasheet
+================
+
+OLOWUR is a dual-band wake-up receiver macro in SKY130. A burst at 433 MHz
+sets WAKE_A and a burst at 915 MHz sets WAKE_B. Each band is detected by its
+own tank and 4-stage rectifier, and one comparator weighs the two rectified
+outputs against each other, so energy in both bands wakes nothing.
+
+Every figure below is from the schematic (transistor level, with junction
+areas and estimated wire loads) unless it says otherwise. No figure comes
+from an extracted layout yet, and the real-number model is not built yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - TANK_A
+     - RF input
+     - outer node of the 433 MHz tank; rectifier A sees TANK_A against VSS
+   * - TANK_B
+     - RF input
+     - outer node of the 915 MHz tank; rectifier B sees TANK_B against VSS
+   * - CLK
+     - input
+     - comparator clock, 10 to 100 kHz, full swing
+   * - RXEN
+     - input
+     - receiver enable; low clears both wakes, stops the comparator and
+       shunts the rectifiers
+   * - CODE_A[4:0], CODE_B[4:0]
+     - input
+     - test thresholds, 2 mV per code at typical
+   * - TEST
+     - input
+     - production test; selects the force pins and runs the trim search
+   * - FORCE_A, FORCE_B
+     - analog input
+     - comparator inputs in test mode, 0 to 0.45 V; tied to VSS in use
+   * - WAKE_A, WAKE_B
+     - output
+     - band decisions, held until RXEN falls
+   * - TRIM_OUT
+     - output
+     - serial trim result, A code then B code, MSB first
+   * - VDD, VSS
+     - supply
+     - 1.5 to 1.95 V
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Range
+   * - Supply
+     - 1.5 to 1.95 V
+   * - Temperature
+     - 0 to 70 C
+   * - Largest input at a tank node
+     - 1 V peak with RXEN high, 2 V peak with RXEN low
+   * - Clock
+     - 10 to 100 kHz
+
+RXEN must be low while the supply ramps. Every latch and flip-flop then
+starts from its reset.
+
+Operation
+---------
+
+The comparator decides on each rising edge of CLK. PHASE toggles on each
+falling edge, so the decisions alternate between an A test and a B test, and
+the first decision after RXEN rises is an A test. In an A test the A bank
+loads the regeneration node that rises when INA is above INB, so A must exceed
+B by 2 mV per code of CODE_A. A win sets WAKE_A. The B test mirrors it with
+CODE_B and WAKE_B. A wake is held until RXEN falls, and a wake can only be
+set while the other is clear.
+
+The input mux passes RECT_A and RECT_B, or FORCE_A and FORCE_B with TEST high.
+A sampling switch behind it opens for the high half of the clock, so the
+comparator decides on the value held at the rising edge.
+
+Tester procedure
+----------------
+
+1. Raise RXEN with TEST low, and wait for one clock period.
+2. Force FORCE_A minus FORCE_B to plus 2 mV times the wanted code, at an input
+   common mode of 0.1 V, and raise TEST.
+3. Count rising edges of CLK from the first one that sees TEST high. Between
+   the rising edges of clocks 10 and 11, reverse the forced difference.
+4. Read TRIM_OUT on the rising edges of clocks 21 to 30: the A code, MSB
+   first, then the B code.
+5. Lower TEST, and write the two codes to CODE_A and CODE_B.
+
+Each search keeps a bit while its test still wins, so it returns the highest
+code whose threshold lies below the forced difference. No wake is set while
+TEST is high.
+
+Results
+-------
+
+RESULTS_TABLE

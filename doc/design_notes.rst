@@ -1,0 +1,160 @@
+Design notes
+============
+
+Each design failure met so far, with its cause and the fix. Figures name the
+run that made them.
+
+Rectifier
+---------
+
+Rectifier settling misses by an order of magnitude
+   The plan expected one zero-bias stage to move by 8 mV in about 5 us at
+   tt and 100 us at ss, 0 C. The short-circuit current of a stage is far
+   below the diode's current at +100 mV, because the diode conducts only near
+   the peaks and the reverse half takes part of it back. At 86 mV of drive a
+   W = 2 um, L = 0.15 um diode averages 1.3 pA at tt and 0.044 pA at ss,
+   0 C (1 kHz transient, so that displacement current is negligible). With
+   L = 0.5 um it averages 2.1 pA and 0.18 pA, and with the body tied to the
+   gate 4.2 pA and 0.38 pA. The stack then needs far longer than 10 us to
+   reach the threshold at every corner. The three attempts are in the table
+   below. The wake rows stay pending with their best figures.
+
+   Each attempt ran the rectifier bench at ss_cold (ss, 1.5 V, 0 C), first
+   case only: a 100 mV peak 433 MHz burst at TANK_A, both rectifiers loaded
+   by the input mux and the clocked comparator at codes 0. The figure is
+   RECT_A minus RECT_B 5 us and 10 us after the burst starts (``signoff sim
+   signoff/olowur.toml rectifier --corner ss_cold`` on a copy with the
+   attempt's rectifier). No attempt crossed 32 mV, or 16 mV, within 10 us.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Diodes
+        - Coupling
+        - At 5 us
+        - At 10 us
+        - CPU
+      * - 1
+        - W = 2 um, L = 0.15 um on both sides, body on the substrate
+        - 29 fF on both sides
+        - -0.40 mV
+        - +0.04 mV
+        - 390 s
+      * - 2
+        - L = 0.5 um; W = 10 um on the P side, 0.42 um on the N side, whose
+          input is VSS; body on the substrate
+        - 150 fF P side, 9 fF N side
+        - -1.20 mV
+        - +0.03 mV
+        - 397 s
+      * - 3
+        - as attempt 2, each body tied to its gate in an isolated p-well
+        - as attempt 2
+        - -4.13 mV
+        - +0.07 mV
+        - 424 s
+
+   Attempt 3 is the design. At tt it gives 5.0 mV at 5 us and 1.6 mV at
+   10 us for 433 MHz, and RECT_B minus RECT_A is 1.1 mV at 10 us for
+   915 MHz (rectifier bench, tt). The readings at 5 us fall in a high half,
+   when the sampling switch has just opened and injected its channel charge
+   into both rectifier outputs; the readings at 10 us follow the switch's
+   closing, when each output shares its charge with the comparator input.
+   Both disturbances are of the same order as the rectified signal, so the
+   sampling switch's charge injection is the next thing to reduce once the
+   rectifier is fast enough for it to matter.
+
+Default tolerances give a false rectified drift
+   A single stage at 433 MHz drifted negative by 2.7 mV per us with
+   ngspice's default tolerances, even with an ideal junction diode in place
+   of the MOS diode. The rectifier nodes carry pA against uA of displacement
+   current, and a relative error of 1e-3 in each Newton solution leaves a
+   biased charge every RF cycle. With reltol = 1e-6 the drift is gone and
+   the result agrees within 12% with reltol = 1e-7. The time step is held at
+   1/40 of the RF period with trtol relaxed, which is within 5% of letting
+   reltol set the step and takes a third of the points. Device bypass gives
+   a false drift again, so it is not used. Every bench with RF on a
+   rectifier sets these options.
+
+gmin across every junction
+   ngspice puts gmin (1e-12 S) across each junction diode, which is 1.8 pA
+   on a reverse-biased well at 1.8 V and 0.1 pA on a diode at 100 mV. The
+   RF benches set gmin = 1e-15.
+
+Kit well diode stalls the transient
+   The kit's p-well to deep n-well diode carries a near-zero series
+   resistance, and with it a 1 us transient of the rectifier bench took ten
+   times as long, with many rejected points. Each well is modelled by its
+   capacitance at 1.8 V reverse bias from an AC run of the kit diode (11.8,
+   11 and 3.1 fF). Its leakage, about 1 fA, is left out.
+
+Comparator
+----------
+
+DEC latch metastable at the operating point
+   The NOR latch solved at 0.74 V and drew 3 uA. The resolve bench starts
+   it with ``.ic`` at 0, and the whole-circuit benches start from RXEN low.
+
+Held inputs rang in trapezoidal integration
+   The held inputs alternated by 0.15 mV in the low half. The resolve bench
+   uses gear integration with reltol = 1e-4; thresholds then agree with
+   reltol = 1e-5 within 0.2 mV.
+
+Flags not skewed at ss
+   The first detector tripped at 0.62 V high and 0.65 V low at ss, so two
+   nodes together near 0.63 V could raise a flag. An lvt pfet against a
+   long-channel nfet now puts the trip points at about 0.6 and 0.4 of VDD.
+
+Short lvt pfets leak in the high half
+   The cross pair and detector pfets at L = 0.35 um leaked 3.4 nA/um at tt
+   and 270 nA/um at ff, 70 C, and the leak through the winning input device
+   kicked the held differential by about 2 mV. They are now L = 1 um.
+
+Slow decision at ss, 0 C with 0.45 V common mode
+   Input halves of W = 2, L = 4 took 81 to 93 ns. Halves of W = 4, L = 2
+   keep 16 um2 per input and take 30 to 40 ns.
+
+Detector crowbar current
+   The first detector cost 90 fC per decision. Longer devices and the faster
+   pair cut it to 20 to 35 fC.
+
+MSB step shrinks with weak bit drivers
+   With a 0.42/0.35 um pull-up on each bit, the 15-to-16 step was 1.69 mV:
+   the bit line moves during the fast initial ramp. DA4 and DB4 need a
+   pull-up of about W/L = 6.
+
+Logic
+-----
+
+Toggle flop skipped an edge at ff, 70 C
+   At default reltol the simulator took 0.4 ns steps through a 50 ps flop
+   transition and settled in the wrong state. The block bench uses gear and
+   reltol = 1e-4.
+
+A pfet bin leaks at ss
+   pfet_01v8_hvt at W = 0.42 um and L = 0.25 to 0.5 um falls in a bin with
+   negative Dsub and Pclm at ss, and leaks 20 nA to 5 uA when off (the sign-off
+   sets ng_nomodcheck, which hides the model check). Static pull-ups use
+   L = 0.6 um.
+
+Co-simulation cannot restart
+   ivlng reports mismatched input counts on any second analysis, after
+   alter, reset or alterparam. The trim bench runs one transient, pauses it
+   with ``stop when``, changes the tester's sources with ``alter`` and
+   resumes.
+
+No reset edge at time 0 in co-simulation
+   ivlng sets every input to 0 before time 0, so a TEST that starts low
+   never resets the sequencer. The simulation wrapper holds reset released
+   for 10 ns first; the synthesised design has no initial block.
+
+Time reversal in the Icarus shim
+   With a 1 ps time precision, a rollback of 1.4 ps in ngspice voided the
+   run. Both modules use ``timescale 1ns/1ns``.
+
+Unwanted wake before TEST
+   When TEST rose after two enabled decisions, the comparator had already
+   set WAKE_A. In A-first samples TEST rises 1 us after RXEN, and in B-first
+   samples the one enabled A decision before TEST has code 31 and the inputs
+   50 mV towards B.
