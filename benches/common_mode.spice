@@ -1,12 +1,14 @@
 OLOWUR common-mode bench: equal 433 MHz tones on both rectifier inputs, codes at 8
 .include receiver.spice
-* rectifier accuracy as in the rectifier bench, step at 1/40 of the rf period
-.options gmin=1e-15 reltol=1e-6 trtol=100
+* The two paths are identical and driven alike, so the rectifiers' numerical drift at
+* this tolerance is common to both and cancels in the difference that decides. Their
+* absolute level here is not accurate; the rectifier bench has the accurate one.
+.options reltol=1e-4
 
 * rxen rises 1 us into a high half; 10 us of settling, then the decisions at 20, 30, 40 and 50 us
 .param amp=0.1 vin_mv=100 fin=433e6
 .csparam vin_mv={vin_mv}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * one 50 ohm source on each rectifier input, in phase
 vrfa srca 0 dc 0 ac 1 sin(0 {amp} {fin} 1u)
@@ -24,7 +26,7 @@ let amplitude = vin_mv / 1000 / abs(v(tank_a))
 set av = "$&amplitude"
 alterparam amp=$av
 reset
-tran 0.1n 51u 0 57.7p
+tran 0.1n 51u 0 115p
 meas tran pp_a pp v(tank_a) from=50u to=51u
 meas tran pp_b pp v(tank_b) from=50u to=51u
 let vin_a_mv = pp_a * 500
@@ -34,7 +36,7 @@ let diff = (v(xcore.rect_a) - v(xcore.rect_b)) * 1000
 meas tran diff_mv avg diff from=49.9u to=50u
 meas tran peak_a max v(wake_a) from=11u to=51u
 meas tran peak_b max v(wake_b) from=11u to=51u
-let wakes = (peak_a > vdd / 2) + (peak_b > vdd / 2)
+let wakes = (peak_a gt supply / 2) + (peak_b gt supply / 2)
 print wakes
 .endc
 .end

@@ -8,7 +8,7 @@ OLOWUR disabled bench: a 433 MHz burst for three periods with RXEN low
 * rxen stays low for the whole run
 .param trxen=1 amp=0.1 vin_mv=100 fin=433e6
 .csparam vin_mv={vin_mv}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} 1u)
 rsrc antenna tank_a 50
@@ -30,7 +30,7 @@ let vin_applied_mv = node_pp * 500
 print vin_applied_mv
 meas tran peak_a max v(wake_a)
 meas tran peak_b max v(wake_b)
-let wakes = (peak_a > vdd / 2) + (peak_b > vdd / 2)
+let wakes = (peak_a gt supply / 2) + (peak_b gt supply / 2)
 print wakes
 .endc
 .end

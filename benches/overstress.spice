@@ -4,7 +4,7 @@ OLOWUR overstress bench: each band at its largest input, RXEN high and low
 
 * large signals, so the default tolerances serve
 .param amp=1 fin=433e6
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} 2u)
 rsrc antenna tank_a 50
@@ -22,11 +22,11 @@ foreach case 1 2 3 4
   set node = tank_a
   set vwant = 1
   set tr = 1u
-  if $case > 2
+  if $case gt 2
     set fb = 915e6
     set node = tank_b
   end
-  if $case = 2 | $case = 4
+  if $case = 2 or $case = 4
     set vwant = 2
     set tr = 1
   end
@@ -64,21 +64,28 @@ foreach case 1 2 3 4
       let gate = v(xcore.xrect{$side}.rxenb)
       let rail = v(vdd)
       let input = v(tank_{$side})
-      let pairs = vecmax(abs(p - low)) vecmax(abs(high - p)) vecmax(abs(n - low)) vecmax(abs(high - n))
-      let wells = vecmax(abs(rail - low)) vecmax(abs(rail - p)) vecmax(abs(rail - n))
-      let shunts = vecmax(abs(gate - p)) vecmax(abs(gate - n)) vecmax(abs(gate - high)) vecmax(abs(high - low))
-      let bodies = vecmax(abs(p)) vecmax(abs(n)) vecmax(abs(high)) vecmax(abs(input - p))
-      let here = vecmax(pairs) vecmax(wells) vecmax(shunts) vecmax(bodies)
-      let peak = vecmax(peak) vecmax(here)
-      let peak = vecmax(peak)
+      let peak = max(peak, vecmax(abs(p - low)))
+      let peak = max(peak, vecmax(abs(high - p)))
+      let peak = max(peak, vecmax(abs(n - low)))
+      let peak = max(peak, vecmax(abs(high - n)))
+      let peak = max(peak, vecmax(abs(rail - low)))
+      let peak = max(peak, vecmax(abs(rail - p)))
+      let peak = max(peak, vecmax(abs(rail - n)))
+      let peak = max(peak, vecmax(abs(gate - p)))
+      let peak = max(peak, vecmax(abs(gate - n)))
+      let peak = max(peak, vecmax(abs(gate - high)))
+      let peak = max(peak, vecmax(abs(high - low)))
+      let peak = max(peak, vecmax(abs(p)))
+      let peak = max(peak, vecmax(abs(n)))
+      let peak = max(peak, vecmax(abs(high)))
+      let peak = max(peak, vecmax(abs(input - p)))
     end
     let rect = v(xcore.rect_{$side})
-    let peak = vecmax(peak) vecmax(abs(rect)) vecmax(abs(rail - rect))
-    let peak = vecmax(peak)
+    let peak = max(peak, vecmax(abs(rect)))
+    let peak = max(peak, vecmax(abs(rail - rect)))
   end
   echo "case $case: $&peak V"
-  let worst = vecmax(worst) vecmax(peak)
-  let worst = vecmax(worst)
+  let worst = max(worst, peak)
 end
 let max_device_v = worst
 print max_device_v

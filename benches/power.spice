@@ -6,7 +6,7 @@ OLOWUR power bench: 10 kHz clock, RXEN high, TEST low, no RF
 .options method=gear reltol=1e-4
 
 .param tclk=100u
-.csparam vdd={vdd}
+.csparam supply={vdd}
 .csparam logic_leakage_nw={logic_leakage_nw}
 
 * both tank nodes rest on the bench's quiet antenna, 50 ohm to VSS
@@ -19,8 +19,8 @@ cdphase dphase 0 5f
 set num_threads=1
 save i(vdd)
 tran 100n 602u 0 500n
-meas tran supply_ua avg i(vdd) from=202u to=602u
-let analog_nw = -supply_ua * vdd * 1e9
+meas tran supply_current avg i(vdd) from=202u to=602u
+let analog_nw = -supply_current * supply * 1e9
 let total_nw = analog_nw + logic_leakage_nw
 print analog_nw logic_leakage_nw total_nw
 .endc

@@ -24,12 +24,17 @@
 .csparam tclk={tclk}
 .csparam tclk0={tclk0}
 .csparam threshold={band ? 0.002*code_b : 0.002*code_a}
-.csparam vdd={vdd}
+.csparam supply={vdd}
 
 * floating antenna, 50 ohm
 vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} {tburst})
 rsrc antenna tank_a 50
 xtank tank_a tank_b 0 dual_tank
+
+* breakpoints every 1/15 of the rf period from the burst on hold the step there,
+* and leave the clock and logic before the burst to steps of up to 0.2 ns
+vgrid grid 0 pwl(0 0 {1/fin/15} 1 {2/fin/15} 0) td={tburst} r=0
+rgrid grid 0 1k
 cdec dec 0 5f
 cdphase dphase 0 5f
 
@@ -38,7 +43,7 @@ set num_threads=1
 save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.rect_a) v(xcore.rect_b)
 set fb = "$&fin"
 set tl = "$&tlast"
-let halfv = vdd / 2
+let halfv = supply / 2
 set half = "$&halfv"
 
 * source amplitude for vin_mv peak at the addressed tank node
@@ -59,9 +64,7 @@ else
 end
 set tcs = "$&tcheck"
 stop when time gt $tcs
-let tmax = 1 / fin / 40
-set tms = "$&tmax"
-tran 0.1n $tl 0 $tms
+tran 0.2n $tl
 
 * go on to the second decision of the own test only if the difference has crossed
 if band = 0
@@ -69,9 +72,22 @@ if band = 0
 else
   let diff = v(xcore.rect_b) - v(xcore.rect_a)
 end
-let crossed = vecmax(diff) > threshold
+* a crossing needs the difference above the threshold for a whole window of 0.1 us,
+* so the rf ripple on the outputs cannot fake one
+let crossed = 0
+let tw = tburst
 let ended = time[length(time) - 1]
-if crossed & ended < tlast - 1n
+while tw lt ended - 0.1u
+  set t1s = "$&tw"
+  let tw = tw + 0.1u
+  set t2s = "$&tw"
+  meas tran window_avg avg diff from=$t1s to=$t2s
+  if window_avg gt threshold
+    let crossed = 1
+    break
+  end
+end
+if crossed gt 0 and ended lt tlast - 1n
   delete all
   if band = 0
     stop when v(wake_a) gt $half
@@ -103,20 +119,29 @@ print vin_applied_mv
 
 * a wake of the other band at any time is wrong
 meas tran other_max max other
-let wrong_wake = other_max > vdd / 2
+let wrong_wake = other_max gt supply / 2
 print wrong_wake
 
-* crossing of the code's threshold, the wake edge, and the latency at the worst clock phase
+* crossing of the code's threshold (first 0.1 us window above it), the wake edge,
+* and the latency at the worst clock phase
 let t_cross = -1
+let tw = tburst
+while tw lt tend - 0.1u
+  set t1s = "$&tw"
+  let tw = tw + 0.1u
+  set t2s = "$&tw"
+  meas tran window_avg avg diff from=$t1s to=$t2s
+  if window_avg gt threshold
+    let t_cross = tw
+    break
+  end
+end
 let t_wake = -1
-set tbs = "$&tburst"
-set ths = "$&threshold"
-meas tran t_cross when diff=$ths rise=1 td=$tbs
 meas tran t_wake when own=$half rise=1
 meas tran diff_end avg diff from=$tws to=$tes
 let diff_end_mv = diff_end * 1000
 print diff_end_mv
-if t_cross > 0
+if t_cross gt 0
   let cross_us = (t_cross - tburst) * 1e6
   print cross_us
 else
@@ -124,7 +149,7 @@ else
   print no_cross_within_us
 end
 let ratio = vin_applied_mv / vin_mv
-if t_cross > 0 & t_wake > 0 & ratio > 0.98 & ratio < 1.02
+if t_cross gt 0 and t_wake gt 0 and ratio gt 0.98 and ratio lt 1.02
   let edge = tclk0 + floor((t_wake - tclk0) / tclk) * tclk
   let decision_ns = (t_wake - edge) * 1e9
   let latency_us = (t_cross - tburst + 2 * tclk + t_wake - edge) * 1e6

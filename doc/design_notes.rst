@@ -89,8 +89,77 @@ Kit well diode stalls the transient
    capacitance at 1.8 V reverse bias from an AC run of the kit diode (11.8,
    11 and 3.1 fF). Its leakage, about 1 fA, is left out.
 
+Whole-circuit RF runs exceed the CI budget
+   At the tolerances above, the whole circuit costs about 110 s of CPU per
+   microsecond of a 433 MHz burst and twice that at 915 MHz, on one thread
+   (a 1 us trial of the wake A bench, tt). A wake run needs at least one
+   clock period of burst to decide whether the difference crosses the
+   threshold in time, and a wake B run also needs two periods of clock
+   before its burst, all at the RF step. That is over 30 minutes for wake A
+   and about an hour for wake B at each point, against a CI run of at most
+   two hours for every row, corner and sample together. The wake benches
+   stop after the other test's decision when the difference has not crossed
+   within a period (the latency is then beyond the limit, so the rest of the
+   run cannot change the verdict), and each run is given 30 minutes. Runs
+   that do not finish in that time fail, and their rows stay pending with
+   the rectifier bench's figures.
+
+Common-mode bench at a looser tolerance
+   The common-mode row needs 50 us of 433 MHz tones, which at reltol = 1e-6
+   takes over an hour. Both paths are identical and driven alike, so the
+   rectifiers' numerical drift at reltol = 1e-4 is common to both and
+   cancels in the difference that decides. The bench says so, and its
+   absolute rectified level is not used anywhere.
+
+Comparisons read as redirection in the control language
+   ``let wrong_wake = other_max > vdd / 2`` wrote the vector to a file named
+   ``vdd`` and left ``wrong_wake`` equal to ``other_max`` (a first wake A
+   trial printed 9.6e-5 for it). Every comparison in a control block now
+   uses ``gt``, ``lt``, ``and`` and ``or``.
+
+RF ripple faked a threshold crossing
+   A first wake A trial found the 16 mV crossing 0.4 ns after the burst
+   started, on the RF ripple that the coupling capacitors leave on the
+   rectifier outputs. The crossing is now the first 0.1 us window whose
+   average difference is above the threshold.
+
+Sampling switch charge lands on the rectifier outputs
+   Each time the sampling switch opens, its channel charge goes into both
+   rectifier outputs (about 3 to 4 mV, rectifier bench and block bench at
+   tt), and each time it closes the outputs share charge with the
+   comparator inputs. The rectifiers restore only pA, so at tt a 60 mV
+   burst left RECT_A at -12 mV after 10 us. This does not decide any row
+   yet, because the rectifier is slower still, but it must be reduced
+   (dummy switches, or a smaller switch with bottom-plate timing) once the
+   rectifier is fast enough.
+
 Comparator
 ----------
+
+Input gates bootstrapped by the tail
+   The held inputs floated during the high half with only the pair's own
+   gate capacitance, and the tail turned on at the same edge that opened the
+   sampling switch. The gates rose by about 0.8 V within 1 ns, the held
+   difference fell from 16 to 6 mV and swung by 50 mV with the regeneration
+   kick, and untrimmed offsets of -31 and -42 mV at tt needed a negative B
+   code. The tail now turns on two slow inverter delays after CK rises,
+   through a NAND with the delayed clock, and each input has 204 fF of MIM
+   hold capacitance in the common centroid. Trim errors at tt fell to
+   0.3 to 0.8 mV on two samples.
+
+Latch mismatch reached the input at tt
+   With the pair strongly inverted at tt, mismatch of the latch, cross pair
+   and reset switches reached the input almost undivided (+20 mV offsets of
+   one sign). The cross pfets are now W = 4, L = 2 um, the latch nfets
+   W = 2, L = 0.5 um and the reset switches L = 0.5 um. The fixed load was
+   retuned to 21 um2 to keep 2 mV per code at 0.1 V.
+
+DAC step depends on the input common mode
+   With the hold capacitors, the code-8 threshold at ss, 0 C is 13.0 mV at
+   0 V common mode and 3.6 mV at 0.45 V (resolve bench). The row
+   dac_polarity at 0.45 V misses its 4 mV bound and is pending. The step
+   falls with the pair's overdrive; a smaller hold capacitor or a pre-charge
+   of the common source are the next things to try.
 
 DEC latch metastable at the operating point
    The NOR latch solved at 0.74 V and drew 3 uA. The resolve bench starts
@@ -126,6 +195,14 @@ MSB step shrinks with weak bit drivers
 
 Logic
 -----
+
+Divider double-toggled on a slow clock edge
+   With 5 ns CLK edges through 2 kohm the toggle flop's master and slave
+   took their clocks from one inverter, both gates conducted briefly, and
+   PHASE toggled twice on every falling edge (trim bench, tt). CLK now goes
+   through a Schmitt trigger, and every flop runs on two non-overlapping
+   clock pairs. The block bench drives a second divider with 20 ns edges
+   through 10 kohm and counts double toggles (0 at every corner).
 
 Toggle flop skipped an edge at ff, 70 C
    At default reltol the simulator took 0.4 ns steps through a 50 ps flop
