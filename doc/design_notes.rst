@@ -117,6 +117,14 @@ Comparisons read as redirection in the control language
    trial printed 9.6e-5 for it). Every comparison in a control block now
    uses ``gt``, ``lt``, ``and`` and ``or``.
 
+Source amplitude from the AC gain lands high at 915 MHz
+   The wake benches set the antenna amplitude from an AC run at the burst
+   frequency. The rectifiers' large-signal input differs from their
+   small-signal one, and a 1 us wake B trial at tt applied 102.7 mV instead
+   of 100 mV, outside the 98 to 102% window in which the bench prints a
+   latency (433 MHz: 101.6 mV). A short transient before the run, to correct
+   the amplitude, is still to be added.
+
 RF ripple faked a threshold crossing
    A first wake A trial found the 16 mV crossing 0.4 ns after the burst
    started, on the RF ripple that the coupling capacitors leave on the
@@ -133,8 +141,27 @@ Sampling switch charge lands on the rectifier outputs
    (dummy switches, or a smaller switch with bottom-plate timing) once the
    rectifier is fast enough.
 
+Overstress beyond 1.95 V
+   With 2 V peak on a tank node and RXEN low, the bridge nodes still swing
+   below VSS, and a p-well that follows its diode's anode then sees more than
+   3 V to the deep n-well on VDD (overstress bench, 2.3 us trials: 3.10 V at
+   ss_cold and 3.01 V at ff_hot). The shunts hold each node to its stage's
+   lower rail, but the coupling capacitor still passes the swing to the
+   shunted node through the shunt's resistance. The row is pending. A well
+   bias that follows the swing, or a clamp at the tank node, is needed.
+
 Comparator
 ----------
+
+Untrimmed offset too wide for the one-sided DAC
+   At ss, 0 C the untrimmed A offsets of the 30 mismatch samples spread
+   from -13 to +25 mV, 10.4 mV sigma against the plan's 4 mV. At sample 26
+   even code 0 puts the A threshold at 25 mV, and the trimmed error is
+   9.1 mV; three samples miss the A row and one the B row (``signoff sim
+   signoff/olowur.toml trim --corner ss_cold``, seeds 1 to 30). The latch and reset
+   switches were enlarged for tt; at ss, 0 C the input pair is in weak
+   inversion and passes less of the latch mismatch, but the offset is still
+   wider than the plan. A larger latch, or a two-sided DAC, is the fix.
 
 Input gates bootstrapped by the tail
    The held inputs floated during the high half with only the pair's own
