@@ -17,10 +17,9 @@ vrfb srcb 0 dc 0 sin(0 {amp} {fin} 1u)
 rsrcb srcb tank_b 50
 cdec dec 0 5f
 cdphase dphase 0 5f
-
+.save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.rect_a) v(xcore.rect_b)
 .control
 set num_threads=1
-save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.rect_a) v(xcore.rect_b)
 ac lin 1 433e6 433e6
 let amplitude = vin_mv / 1000 / abs(v(tank_a))
 set av = "$&amplitude"

@@ -15,16 +15,15 @@ rsrc antenna tank_a 50
 xtank tank_a tank_b 0 dual_tank
 cdec dec 0 5f
 cdphase dphase 0 5f
-
+.save v(tank_a) v(wake_a) v(wake_b)
 .control
 set num_threads=1
-save v(tank_a) v(wake_a) v(wake_b)
 ac lin 1 433e6 433e6
 let amplitude = vin_mv / 1000 / abs(v(tank_a))
 set av = "$&amplitude"
 alterparam amp=$av
 reset
-tran 0.1n 32u 0 115p
+tran 0.1n 32u 0 231p
 meas tran node_pp pp v(tank_a) from=31u to=32u
 let vin_applied_mv = node_pp * 500
 print vin_applied_mv

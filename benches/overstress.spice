@@ -12,6 +12,13 @@ xtank tank_a tank_b 0 dual_tank
 cdec dec 0 5f
 cdphase dphase 0 5f
 
+* the nodes the check reads, as netlist saves so that reset keeps them
+.save v(xcore.xrecta.xst1.p) v(xcore.xrecta.xst1.n) v(xcore.xrecta.xst2.p) v(xcore.xrecta.xst2.n) v(xcore.xrecta.xst3.p) v(xcore.xrecta.xst3.n)
+.save v(xcore.xrecta.xst4.p) v(xcore.xrecta.xst4.n) v(xcore.xrecta.h1) v(xcore.xrecta.h2) v(xcore.xrecta.h3) v(xcore.rect_a)
+.save v(xcore.xrecta.rxenb) v(tank_a) v(xcore.xrectb.xst1.p) v(xcore.xrectb.xst1.n) v(xcore.xrectb.xst2.p) v(xcore.xrectb.xst2.n)
+.save v(xcore.xrectb.xst3.p) v(xcore.xrectb.xst3.n) v(xcore.xrectb.xst4.p) v(xcore.xrectb.xst4.n) v(xcore.xrectb.h1) v(xcore.xrectb.h2)
+.save v(xcore.xrectb.h3) v(xcore.rect_b) v(xcore.xrectb.rxenb) v(tank_b) v(vdd)
+
 .control
 set num_threads=1
 let worst = 0
@@ -86,6 +93,9 @@ foreach case 1 2 3 4
   end
   echo "case $case: $&peak V"
   let worst = max(worst, peak)
+  set worst_so_far = "$&worst"
+  destroy all
+  let worst = $worst_so_far
 end
 let max_device_v = worst
 print max_device_v

@@ -28,12 +28,12 @@ xcmp INA INB ck vdd 0 0 0 0 0 0 0 0 0 0 OUTA OUTB DEC vdd 0 comparator
 vrxen rxen_s 0 pwl(0 0 0.1u 0 0.102u {vdd})
 rrxen rxen_s rxen 10k
 vtest test 0 0
+.save v(TANK_A) v(TANK_B) v(RECT_A) v(RECT_B)
 vck ck_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rck ck_s ck 10k
 
 .control
 set num_threads=1
-save v(TANK_A) v(TANK_B) v(RECT_A) v(RECT_B)
 
 * idle offset, no rf
 alterparam amp=0

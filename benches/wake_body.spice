@@ -38,9 +38,11 @@ rgrid grid 0 1k
 cdec dec 0 5f
 cdphase dphase 0 5f
 
+* netlist saves, which reset keeps; a control-block save is dropped by reset and every
+* node is then kept, several GB for a run
+.save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.rect_a) v(xcore.rect_b)
 .control
 set num_threads=1
-save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.rect_a) v(xcore.rect_b)
 set fb = "$&fin"
 set tl = "$&tlast"
 let halfv = supply / 2

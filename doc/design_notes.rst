@@ -100,7 +100,7 @@ Whole-circuit RF runs exceed the CI budget
    two hours for every row, corner and sample together. The wake benches
    stop after the other test's decision when the difference has not crossed
    within a period (the latency is then beyond the limit, so the rest of the
-   run cannot change the verdict), and each run is given 30 minutes. Runs
+   run cannot change the verdict), and each run is given 6 minutes in CI. Runs
    that do not finish in that time fail, and their rows stay pending with
    the rectifier bench's figures.
 

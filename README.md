@@ -26,7 +26,18 @@ TANK_B ──┴─────────── rectifier B ── RECT_B ─�
 
 ## Results
 
+RESULTS_INTRO
+
 RESULTS_TABLE
+
+The receiver does not wake within the specification's time. At 100 mV peak
+the rectified difference grows by a few millivolts in 10 us at tt and by less
+than 0.1 mV at ss, 0 C, against a 16 mV threshold at code 8
+(`doc/design_notes.rst` has the three recorded rectifier attempts). The
+whole-circuit wake runs need 20 to 40 minutes of CPU each at the tolerance
+that the rectifier's pA currents need, so in CI each is stopped at 6 minutes
+and its rows stay pending. Everything that is not met, or not built yet, is
+listed with its reason in `signoff/pending`.
 
 ## Commands
 
