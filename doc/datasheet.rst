@@ -105,4 +105,40 @@ TEST is high.
 Results
 -------
 
-RESULTS_TABLE
+Figures from the sign-off run of commit 721a343 (``bash .ci/run`` in a clean clone).
+All are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Value
+     - Condition
+   * - Supply power
+     - 20.6 nW (limit 40 nW)
+     - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
+   * - Comparator decision, 1 mV beyond threshold, code 31
+     - 38.4 ns at 0 V, 40.7 ns at 0.45 V common mode (limit 200 ns)
+     - ss, 1.5 V, 0 C
+   * - Code-8 threshold of the A test
+     - +13.0 mV at 0 V, +3.6 mV at 0.45 V common mode
+     - ss, 1.5 V, 0 C
+   * - Trimmed threshold error
+     - within 3 mV at 27 of 30 samples (A) and 29 of 30 (B); worst 9.1 mV
+     - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
+   * - Untrimmed offset
+     - 10.4 mV sigma
+     - ss, 1.5 V, 0 C, 30 samples
+   * - Wakes with RXEN low, 100 mV peak 433 MHz
+     - none
+     - every corner
+   * - Wakes with equal 100 mV peak 433 MHz tones on both inputs
+     - none over four decisions
+     - every corner, codes at 8
+   * - Wake latency at 100 mV peak
+     - not measured; the rectified difference stays below the threshold
+     - see the README
+
+The wake latency is the specification's main figure and is not met: the
+rectified difference at 100 mV peak grows by a few millivolts in 10 us at tt,
+against a threshold of 16 mV at code 8.

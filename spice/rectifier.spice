@@ -1,6 +1,6 @@
 .subckt rectifier IN OUT RXEN VDD VSS
 
-* shunt enable
+* shunt enable, long devices for leakage
 xinvp rxenb RXEN VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xinvn rxenb RXEN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 crxenb rxenb VSS 1f
@@ -14,9 +14,9 @@ xst3 IN VSS h2 h3 rxenb VDD VSS rectifier_stage
 * stage 4
 xst4 IN VSS h3 OUT rxenb VDD VSS rectifier_stage
 
-* output storage, bottom plate on VSS
+* output storage, the smallest unit: the sampling switch keeps kickback off it
 xcs OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
-* output clamp, three standard-vt diodes
+* output clamp, three standard-vt diodes, off below about 1 V
 xcl1 OUT OUT cl1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl2 cl1 cl1 cl2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl3 cl2 cl2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -34,9 +34,11 @@ ccl2 cl2 VSS 0.5f
 .subckt rectifier_stage IN INN low high rxenb VDD VSS
 
 * coupling, bottom plate on the driven side
+* 150 fF, several times the p node, so most of the swing reaches the diodes
 xcp p IN sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5
 * bottom-plate estimate
 cbp IN VSS 3f
+* the n input is VSS, so the smallest unit serves
 xcn n INN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * p side diodes, body tied to gate in isolated p-wells
@@ -54,7 +56,7 @@ cwl low VDD 11.8f
 cwp p VDD 11f
 cwn n VDD 3.1f
 
-* shunts to the lower rail while RXEN is low
+* shunts to the lower rail while RXEN is low, minimum size to keep the nodes light
 xshp p rxenb low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshn n rxenb low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xshh high rxenb low VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

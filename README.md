@@ -26,9 +26,30 @@ TANK_B ──┴─────────── rectifier B ── RECT_B ─�
 
 ## Results
 
-RESULTS_INTRO
+The figures below come from the sign-off run of commit 721a343 (`bash .ci/run` in a clean clone, 8 cores, 2026-12-19), read from its run folders. Every figure is from the schematic: transistors with junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet.
 
-RESULTS_TABLE
+| row | limit | figure | where | status |
+|---|---|---|---|---|
+| main_a_typical, main_b_typical, wake_a, wake_b | at most 30 us | not measured | every point | pending: runs stopped at 6 min |
+| only_a_typical, only_b_typical, only_a, only_b | 0 | not measured | every point | pending: runs stopped at 6 min |
+| disabled | 0 wakes | 0 | tt, ss_cold, ff_hot | met |
+| common_mode | 0 wakes | 0 (difference under 0.01 mV at 50 us) | tt, ss_cold, ff_hot | met |
+| trim_a | at most 3 mV | 9.09 mV, 3 of 30 samples outside | ss_cold, sample 26 | pending |
+| trim_b | at most 3 mV | 3.94 mV, 1 of 30 samples outside | ss_cold, sample 26 | pending |
+| resolve | at most 200 ns | 40.7 ns | ss_cold, vcm 0.45 V | met |
+| power | at most 40 nW | 20.6 nW (20.24 transistors, 0.36 library leakage) | tt | met |
+| logic_reset | 0 | 0 | Icarus | met |
+| overstress (project) | at most 1.95 V | 3.05 V after three of four cases | ss_cold | pending |
+| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.59 mV (13.0 mV at 0 V) | ss_cold, vcm 0.45 V | pending |
+| enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
+| trim_wake_a, trim_wake_b (project) | at most 3 mV | 9.08 mV and 3.94 mV | ss_cold, sample 26 | pending |
+| model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
+
+Other figures of the same run: the comparator decides in 38.4 ns at 0 V common mode
+(ss_cold), its code-8 threshold is +13.0 mV at 0 V and +3.6 mV at 0.45 V common mode,
+and it draws 576 fC per decision at ss_cold. The untrimmed offset at ss_cold has
+10.4 mV sigma over the 30 samples. The block bench counts no double toggle of the
+divider with 20 ns clock edges at any corner.
 
 The receiver does not wake within the specification's time. At 100 mV peak
 the rectified difference grows by a few millivolts in 10 us at tt and by less
@@ -72,4 +93,22 @@ and awk from Debian.
 
 ## CPU time
 
-CPU_TABLE
+Wall time of each run in the sign-off run of commit 721a343, with up to eight runs side
+by side on 8 cores, one thread each.
+
+| bench | runs | minutes per run |
+|---|---|---|
+| wake_a, wake_b | 10 | 6, cut at the limit |
+| disabled | 3 | about 25 |
+| common_mode | 3 | about 25 to 30 |
+| trim | 30 | 2 to 3 |
+| overstress | 2 | over 40, still running when this table was written |
+| resolve | 2 | about 2 |
+| power, blocks, logic | 5 | under 2 |
+
+The whole `.ci/run` had taken 72 minutes when this table was written, with both
+overstress runs still going, so it is well beyond the 30 minutes that CI aims at. The RF
+benches (overstress, disabled, common_mode) cost most of it, and the overstress row's
+figure above is from its first three cases. Run alone, a
+wake A run needs over 20 minutes and a wake B run about 40 (1 us trials of each at
+tt, scaled).
