@@ -26,7 +26,7 @@ TANK_B ──┴─────────── rectifier B ── RECT_B ─�
 
 ## Results
 
-The figures below come from the sign-off run of commit 721a343 (`bash .ci/run` in a clean clone, 8 cores, 2026-12-19), read from its run folders. Every figure is from the schematic: transistors with junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet.
+The figures below come from the sign-off run of commit 721a343 (`bash .ci/run` in a clean clone, 8 cores, 2026-12-19), read from its run folders. It ended SIGNOFF OPEN, with every miss on the pending list, and `make test` passed 3 of 3. Every figure is from the schematic: transistors with junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -39,7 +39,7 @@ The figures below come from the sign-off run of commit 721a343 (`bash .ci/run` i
 | resolve | at most 200 ns | 40.7 ns | ss_cold, vcm 0.45 V | met |
 | power | at most 40 nW | 20.6 nW (20.24 transistors, 0.36 library leakage) | tt | met |
 | logic_reset | 0 | 0 | Icarus | met |
-| overstress (project) | at most 1.95 V | 3.05 V after three of four cases | ss_cold | pending |
+| overstress (project) | at most 1.95 V | 3.10 V | ss_cold, 915 MHz at 2 V peak, RXEN low | pending |
 | dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.59 mV (13.0 mV at 0 V) | ss_cold, vcm 0.45 V | pending |
 | enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
 | trim_wake_a, trim_wake_b (project) | at most 3 mV | 9.08 mV and 3.94 mV | ss_cold, sample 26 | pending |
@@ -102,13 +102,12 @@ by side on 8 cores, one thread each.
 | disabled | 3 | about 25 |
 | common_mode | 3 | about 25 to 30 |
 | trim | 30 | 2 to 3 |
-| overstress | 2 | over 40, still running when this table was written |
+| overstress | 2 | about 45 |
 | resolve | 2 | about 2 |
 | power, blocks, logic | 5 | under 2 |
 
-The whole `.ci/run` had taken 72 minutes when this table was written, with both
-overstress runs still going, so it is well beyond the 30 minutes that CI aims at. The RF
-benches (overstress, disabled, common_mode) cost most of it, and the overstress row's
-figure above is from its first three cases. Run alone, a
+The whole `.ci/run` took 78 minutes (the spec check 4,533 s), well beyond the 30
+minutes that CI aims at. The RF benches (overstress, disabled, common_mode) cost most
+of it. Run alone, a
 wake A run needs over 20 minutes and a wake B run about 40 (1 us trials of each at
 tt, scaled).
