@@ -68,15 +68,14 @@ set tcs = "$&tcheck"
 stop when time gt $tcs
 tran 0.2n $tl
 
-* go on to the second decision of the own test only if the difference has crossed
+* the crossing of the code's threshold: the first 0.1 us window whose average difference
+* is above it, so the rf ripple on the outputs cannot fake one
 if band = 0
   let diff = v(xcore.rect_a) - v(xcore.rect_b)
 else
   let diff = v(xcore.rect_b) - v(xcore.rect_a)
 end
-* a crossing needs the difference above the threshold for a whole window of 0.1 us,
-* so the rf ripple on the outputs cannot fake one
-let crossed = 0
+let t_cross = -1
 let tw = tburst
 let ended = time[length(time) - 1]
 while tw lt ended - 0.1u
@@ -85,11 +84,13 @@ while tw lt ended - 0.1u
   set t2s = "$&tw"
   meas tran window_avg avg diff from=$t1s to=$t2s
   if window_avg gt threshold
-    let crossed = 1
+    let t_cross = tw
     break
   end
 end
-if crossed gt 0 and ended lt tlast - 1n
+
+* go on to the second decision of the own test only if the difference has crossed
+if t_cross gt 0 and ended lt tlast - 1n
   delete all
   if band = 0
     stop when v(wake_a) gt $half
@@ -124,20 +125,7 @@ meas tran other_max max other
 let wrong_wake = other_max gt supply / 2
 print wrong_wake
 
-* crossing of the code's threshold (first 0.1 us window above it), the wake edge,
-* and the latency at the worst clock phase
-let t_cross = -1
-let tw = tburst
-while tw lt tend - 0.1u
-  set t1s = "$&tw"
-  let tw = tw + 0.1u
-  set t2s = "$&tw"
-  meas tran window_avg avg diff from=$t1s to=$t2s
-  if window_avg gt threshold
-    let t_cross = tw
-    break
-  end
-end
+* the wake edge, and the latency at the worst clock phase
 let t_wake = -1
 meas tran t_wake when own=$half rise=1
 meas tran diff_end avg diff from=$tws to=$tes
