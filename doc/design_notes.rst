@@ -111,6 +111,14 @@ Common-mode bench at a looser tolerance
    cancels in the difference that decides. The bench says so, and its
    absolute rectified level is not used anywhere.
 
+A control-block save is dropped by reset
+   The first sign-off run lost its common-mode run at ss_cold to the kernel's
+   out-of-memory killer (4.5 GB for one ngspice). The RF benches set their
+   ``save`` in the control block and then ran ``reset`` after the AC gain, which
+   drops it, so the transient kept every node at every point. The saves are now
+   ``.save`` lines in the netlist, which reset keeps, and the overstress bench
+   frees each case's plot (about 340 MB a run in the next sign-off run).
+
 Comparisons read as redirection in the control language
    ``let wrong_wake = other_max > vdd / 2`` wrote the vector to a file named
    ``vdd`` and left ``wrong_wake`` equal to ``other_max`` (a first wake A
