@@ -2,6 +2,7 @@
 .include ../spice/olowur_core.spice
 
 .param tclk=10u tclk0=0 trxen=1u code_a=8 code_b=8
+.param rxen0=0 trxoff=0.5u
 
 * code pins, one bit each
 .param ca0={code_a-2*floor(code_a/2)} ca1={floor(code_a/2)-2*floor(code_a/4)}
@@ -17,8 +18,8 @@ vdd vdd 0 {vdd}
 vclk clk_src 0 pulse(0 {vdd} {tclk0} 2n 2n {tclk/2-2n} {tclk})
 rclk clk_src clk 1k
 
-* receiver enable rises at trxen, test held low
-vrxen rxen_src 0 pwl(0 0 {trxen} 0 {trxen+2n} {vdd})
+* receiver enable starts at rxen0, is low from trxoff and rises at trxen; test held low
+vrxen rxen_src 0 pwl(0 {vdd*rxen0} {trxoff} {vdd*rxen0} {trxoff+2n} 0 {trxen} 0 {trxen+2n} {vdd})
 rrxen rxen_src rxen 1k
 vtest test_src 0 0
 rtest test_src test 1k
