@@ -4,6 +4,7 @@ comparator resolve bench
 .param code_a=0
 .param code_b=0
 .param period=1u
+.param rsource=2k
 
 vsupply vdd 0 {vdd}
 vcode code_vdd 0 {vdd}
@@ -19,13 +20,20 @@ rrxs rxs_source rxs 1k
 
 * inputs, the pair kept within 0 to 0.45 V
 .param center={min(max(vcm, abs(vdiff)/2), 0.45-abs(vdiff)/2)}
-vina source_a 0 {center+vdiff/2}
+vina source_a 0 dc {center+vdiff/2} ac 1
 vinb source_b 0 {center-vdiff/2}
-rina source_a switch_a 2k
-rinb source_b switch_b 2k
+rina source_a switch_a {rsource}
+rinb source_b switch_b {rsource}
 
-* input mux on its rectifier path, opening while ck is high
-xmux switch_a switch_b 0 0 0 ck ina inb load_vdd 0 input_mux
+* rectifier storage, about 1 pf per side
+xstore_a switch_a 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xstore_b switch_b 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* input mux on its rectifier path, opening while ck is high; the zero-volt
+* sources read the current that the rectifier delivers through it
+vsense_a switch_a mux_a dc 0
+vsense_b switch_b mux_b dc 0
+xmux mux_a mux_b 0 0 0 ck ina inb load_vdd 0 input_mux
 cwire_a ina 0 2f
 cwire_b inb 0 2f
 
@@ -91,7 +99,7 @@ cload_dec dec 0 2f
 .control
 set num_threads=1
 option noinit
-save v(ck) v(outa) v(outb) v(dec) v(ina) v(inb) v(vdd) i(vsupply) i(vcode)
+save v(ck) v(outa) v(outb) v(dec) v(ina) v(inb) v(vdd) i(vsupply) i(vcode) v(switch_a) i(vsense_a)
 
 * supply level and reset leakage
 op
@@ -252,6 +260,36 @@ set common = $&common
 destroy all
 setplot const
 
+* kickback and switch charge into a rectifier-like source, 1 gohm behind the
+* storage; eight a tests at code 8 with equal inputs, so one side wins every time
+alterparam code_a=8
+alterparam code_b=0
+alterparam vdiff=0
+alterparam rsource=1g
+reset
+tran 2n 8.49u
+meas tran a_start find v(ina) at=0.49u
+meas tran b_start find v(inb) at=0.49u
+meas tran a_end find v(ina) at=8.49u
+meas tran b_end find v(inb) at=8.49u
+let drift = (a_end - b_end - a_start + b_start)/8
+let drift_common = (a_end + b_end - a_start - b_start)/16
+set drift = $&drift
+set drift_common = $&drift_common
+destroy all
+setplot const
+
+* capacitance that the rectifier sees through the closed switch, ck low
+alterparam code_a=0
+alterparam rsource=2k
+reset
+ac lin 1 1k 1k
+let input_admittance = i(vsense_a)/v(switch_a)
+let load = abs(imag(input_admittance))/6.2832e3
+set load = $&load
+destroy all
+setplot const
+
 * figures
 let thr_a_mv = threshold_2*1e3
 let thr_b_mv = threshold_7*1e3
@@ -275,6 +313,10 @@ if valid > 0
   print kick_flag_a_uv kick_end_a_uv kick_flag_b_uv kick_end_b_uv hold_gain_a hold_gain_b
   print thr_a_mv thr_b_mv thr_a31_mv thr_b31_mv step_1_mv step_16_mv step_31_mv
 end
+let kick_diff_mv = abs($drift)*1e3
+let kick_drift_common_mv = $drift_common*1e3
+let input_cap_ff = $load*1e15
 print charge_fc kick_uv kick_common_mv reset_leak_pa dec_held
+print kick_diff_mv kick_drift_common_mv input_cap_ff
 .endc
 .end
