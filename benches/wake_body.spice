@@ -2,8 +2,11 @@
 .include receiver.spice
 .include dual_tank.spice
 
-* pA rectifier currents against uA of displacement current: see the rectifier bench
-.options gmin=1e-15 reltol=1e-6 trtol=100
+* the step is set by a breakpoint grid of five points per rf period from the burst on, and by
+* the 1 ns limit before it, so truncation-error control is switched off with trtol. left on at
+* this reltol it takes about 60 points per rf period and three times the cpu for the same result.
+* reltol 1e-5 reads the forward-biased rectifier 13% low
+.options gmin=1e-15 reltol=1e-6 trtol=1e4
 
 .param vin_mv=100 amp=0.1
 .param fin={band ? 915e6 : 433e6}
@@ -31,9 +34,8 @@ vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} {tburst})
 rsrc antenna tank_a 50
 xtank tank_a tank_b 0 dual_tank
 
-* breakpoints every 1/15 of the rf period from the burst on hold the step there,
-* and leave the clock and logic before the burst to steps of up to 0.2 ns
-vgrid grid 0 pwl(0 0 {1/fin/15} 1 {2/fin/15} 0) td={tburst} r=0
+* rf step grid, from the burst on
+vgrid grid 0 pwl(0 0 {1/fin/5} 1 {2/fin/5} 0) td={tburst} r=0
 rgrid grid 0 1k
 cdec dec 0 5f
 cdphase dphase 0 5f
@@ -48,7 +50,9 @@ set tl = "$&tlast"
 let halfv = supply / 2
 set half = "$&halfv"
 
-* source amplitude for vin_mv peak at the addressed tank node
+* source amplitude for vin_mv peak at the addressed tank node: a first guess from the ac
+* gain, then a short transient with the receiver enabled corrects it for the rectifiers'
+* large-signal input
 ac lin 1 $fb $fb
 if band = 0
   let amplitude = vin_mv / 1000 / abs(v(tank_a))
@@ -56,7 +60,21 @@ else
   let amplitude = vin_mv / 1000 / abs(v(tank_b))
 end
 set av = "$&amplitude"
+set tb = "$&tburst"
 alterparam amp=$av
+alterparam tburst=1.1u
+reset
+tran 0.2n 1.4u 0 1n
+if band = 0
+  meas tran trial_pp pp v(tank_a) from=1.3u to=1.4u
+else
+  meas tran trial_pp pp v(tank_b) from=1.3u to=1.4u
+end
+let amplitude = $av * vin_mv / 500 / trial_pp
+set av = "$&amplitude"
+destroy all
+alterparam amp=$av
+alterparam tburst=$tb
 reset
 
 if band = 0
@@ -66,7 +84,7 @@ else
 end
 set tcs = "$&tcheck"
 stop when time gt $tcs
-tran 0.2n $tl
+tran 0.2n $tl 0 1n
 
 * the crossing of the code's threshold: the first 0.1 us window whose average difference
 * is above it, so the rf ripple on the outputs cannot fake one

@@ -71,11 +71,10 @@ Default tolerances give a false rectified drift
    of the MOS diode. The rectifier nodes carry pA against uA of displacement
    current, and a relative error of 1e-3 in each Newton solution leaves a
    biased charge every RF cycle. With reltol = 1e-6 the drift is gone and
-   the result agrees within 12% with reltol = 1e-7. The time step is held at
-   1/40 of the RF period with trtol relaxed, which is within 5% of letting
-   reltol set the step and takes a third of the points. Device bypass gives
-   a false drift again, so it is not used. Every bench with RF on a
-   rectifier sets these options.
+   the result agrees within 12% with reltol = 1e-7. The first cut held the
+   step at 1/40 of the RF period with trtol relaxed. Device bypass gives a
+   false drift again, so it is not used. The step that the RF benches use now
+   is in the entry on truncation-error control below.
 
 gmin across every junction
    ngspice puts gmin (1e-12 S) across each junction diode, which is 1.8 pA
@@ -104,12 +103,103 @@ Whole-circuit RF runs exceed the CI budget
    that do not finish in that time fail, and their rows stay pending with
    the rectifier bench's figures.
 
-Common-mode bench at a looser tolerance
-   The common-mode row needs 50 us of 433 MHz tones, which at reltol = 1e-6
-   takes over an hour. Both paths are identical and driven alike, so the
-   rectifiers' numerical drift at reltol = 1e-4 is common to both and
-   cancels in the difference that decides. The bench says so, and its
-   absolute rectified level is not used anywhere.
+Common-mode levels at reltol = 1e-4 were not true
+   The first common-mode bench ran at reltol = 1e-4 and relied on the
+   numerical drift being common to both paths. A one-off comparison on a
+   forward-biased rectifier (tt, 10 us) gave 4.51 mV of RECT_A minus RECT_B at
+   reltol = 1e-4 against 13.61 mV at 1e-7, so the levels that the comparator
+   sees were wrong by a factor of three, and the comparator's input range
+   could not be judged from them. The bench now uses the RF step below and
+   prints the highest rectifier output level.
+
+Truncation-error control set the RF step
+   With reltol = 1e-6 and trtol = 100 the truncation-error control still set
+   the step, at about 60 points per RF period with a fifth of them rejected,
+   whatever the maximum step (1/15 and 1/40 of the period gave 63,800 and
+   59,700 points in the same 2.2 us). The wake bench's ``tran 0.2n`` also held
+   its whole run, the time before the burst included, to 0.2 ns, and its grid
+   of 15 breakpoints per period cut the step to a tenth after each one, at
+   about 65 points per period. The RF benches now switch truncation control
+   off (trtol = 1e4), allow 1 ns steps, and set the step from the burst on by
+   a breakpoint grid of five points per RF period (wake and rectifier
+   benches) or three (disabled, common mode). ngspice cuts the step to a
+   tenth of the interval after each breakpoint and doubles it from there, so
+   a grid of five gives about 22 points per period and a grid of three about
+   12.
+
+   One-off runs of both rectifiers on the tank model, with their diodes in a
+   well held at 0.3 V and 200 fF on each output, 2 us of 433 MHz at tt, gave
+   RECT_A minus RECT_B:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step
+        - reltol
+        - Points
+        - mV
+        - CPU
+      * - uniform 1/80 of the period, truncation control on (reference)
+        - 1e-7
+        - 164,822
+        - 1.2124
+        - 164 s
+      * - uniform 1/40, trtol = 100 (the old settings)
+        - 1e-6
+        - 59,675
+        - 1.2183
+        - 47 s
+      * - uniform 1/15, trtol = 100
+        - 1e-5
+        - 25,582
+        - 2.0736
+        - 26 s
+      * - uniform 1/20, truncation control off
+        - 1e-6
+        - 19,060
+        - 1.2524
+        - 21 s
+      * - uniform 1/20, truncation control off
+        - 1e-5
+        - 19,060
+        - 1.2510
+        - 16 s
+      * - uniform 1/10, truncation control off
+        - 1e-5
+        - 9,535
+        - 1.2891
+        - 10 s
+      * - grid of five, truncation control off
+        - 1e-5
+        - 19,131
+        - 1.2214
+        - 18 s
+      * - grid of five, truncation control off
+        - 1e-4
+        - 19,131
+        - 1.1797
+        - 16 s
+      * - grid of four, truncation control off
+        - 1e-5
+        - 15,323
+        - 1.2555
+        - 15 s
+      * - grid of three, truncation control off
+        - 1e-5
+        - 11,503
+        - 1.1892
+        - 11 s
+
+   With truncation control off, reltol = 1e-5 agrees with 1e-6, and every
+   point takes about three Newton iterations whatever the tolerance, so the
+   cost follows the number of points. On the whole circuit (wake A bench, tt,
+   1 us of 433 MHz after 1.5 us without RF) the new settings took about 90 s of
+   CPU per microsecond of RF against about 270 s with the old ones. Device
+   bypass saved 20% there but moved RECT_A minus RECT_B by 0.5 mV in 1 us, so
+   it stays off, and KLU saved 3%. ngspice's ``option`` command does not
+   change trtol in a paused run, so one setting serves the whole run. The
+   comparison is repeated on the forward-biased rectifier in the rectifier
+   section.
 
 A control-block save is dropped by reset
    The first sign-off run lost its common-mode run at ss_cold to the kernel's
@@ -130,8 +220,10 @@ Source amplitude from the AC gain lands high at 915 MHz
    frequency. The rectifiers' large-signal input differs from their
    small-signal one, and a 1 us wake B trial at tt applied 102.7 mV instead
    of 100 mV, outside the 98 to 102% window in which the bench prints a
-   latency (433 MHz: 101.6 mV). A short transient before the run, to correct
-   the amplitude, is still to be added.
+   latency (433 MHz: 101.6 mV). Every RF bench now corrects the AC guess with
+   a 0.3 us transient of the whole circuit with the receiver enabled, which
+   costs about a tenth of a wake run. The wake A bench at tt then applied
+   100.6 mV (first-cut rectifier, ``signoff sim`` deck run alone).
 
 RF ripple faked a threshold crossing
    A first wake A trial found the 16 mV crossing 0.4 ns after the burst
@@ -191,10 +283,40 @@ Latch mismatch reached the input at tt
 
 DAC step depends on the input common mode
    With the hold capacitors, the code-8 threshold at ss, 0 C is 13.0 mV at
-   0 V common mode and 3.6 mV at 0.45 V (resolve bench). The row
-   dac_polarity at 0.45 V misses its 4 mV bound and is pending. The step
-   falls with the pair's overdrive; a smaller hold capacitor or a pre-charge
-   of the common source are the next things to try.
+   0 V common mode and 3.6 mV at 0.45 V (resolve bench). The tail switch
+   pulls the common source to within about 30 mV of VDD, so the input pair is
+   in triode while the latch decides, and its gain follows VDD minus the input
+   level. That ratio alone is about 1.9 between 0 and 0.45 V at ss, 0 C, and
+   the 20% band allows 1.5. One-off runs of single-stack variants at ss, 0 C,
+   code 8, 0 and 0.45 V, none of which holds the band:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Variant
+        - 0 V
+        - 0.45 V
+      * - first cut
+        - 13.4 mV
+        - 3.7 mV
+      * - cross pfet bodies on their sources
+        - 14.1 mV
+        - 4.0 mV
+      * - one hold unit per input
+        - 13.2 mV
+        - 3.8 mV
+      * - long tail, 16 um2 pair at L = 1 um (code 1)
+        - 154 mV
+        - 0.9 mV
+
+   A double-tail latch (an integrating pair with its own tail, then a latch
+   with a second tail) held the code-8 threshold between 14.0 and 14.7 mV at
+   ss, 0 C and between 15.0 and 18.3 mV at the other corners over 0 to
+   0.45 V, decided in 134 ns at ss, 0 C, and left the offset at about 8 mV
+   sigma (14 one-off seeds), because its first stage gains only about 1.3
+   before the latch trips. It is not used, because the specification names a
+   StrongARM comparator. The threshold rows over common mode (threshold_a,
+   threshold_b) stay pending with the first cut's figures.
 
 DEC latch metastable at the operating point
    The NOR latch solved at 0.74 V and drew 3 uA. The resolve bench starts
