@@ -2,6 +2,10 @@
 + CODE_B0 CODE_B1 CODE_B2 CODE_B3 CODE_B4 FORCE_A FORCE_B SEQ0 SEQ1 SEQ2 SEQ3 SEQ4
 + WAKE_A WAKE_B CKSEQ DEC DPHASE VDD VSS
 
+* input clamps, one on each tank node
+xclampa TANK_A VSS input_clamp
+xclampb TANK_B VSS input_clamp
+
 * rectifiers, identical copies
 xrecta TANK_A RECT_A RXEN VDD VSS rectifier
 xrectb TANK_B RECT_B RXEN VDD VSS rectifier
