@@ -242,13 +242,121 @@ Sampling switch charge lands on the rectifier outputs
    rectifier is fast enough.
 
 Overstress beyond 1.95 V
-   With 2 V peak on a tank node and RXEN low, the bridge nodes still swing
-   below VSS, and a p-well that follows its diode's anode then sees more than
-   3 V to the deep n-well on VDD (overstress bench, 2.3 us trials: 3.10 V at
-   ss_cold and 3.01 V at ff_hot). The shunts hold each node to its stage's
-   lower rail, but the coupling capacitor still passes the swing to the
-   shunted node through the shunt's resistance. The row is pending. A well
-   bias that follows the swing, or a clamp at the tank node, is needed.
+   The first overstress runs, on the whole core without an input clamp,
+   found 3.10 V at ss_cold and 3.01 V at ff_hot (2.3 us trials, 2 V peak
+   with RXEN low) between a p-well that followed its diode's anode and the
+   deep n-well on VDD. Each tank node now has an input clamp, the wells are
+   held by the rectifier bias, and the bench runs on the blocks that the tank
+   nodes reach. It is met at ss_cold and still missed at ff_hot, for two
+   reasons that lie in the rectifier and not in the clamp. The runs below
+   are ``signoff sim signoff/olowur.toml overstress --corner
+   ss_cold,ff_hot``, with the stand-in rectifier and well bias. Each entry
+   is the largest voltage between two terminals of any device the tank nodes
+   reach, with the group of devices that sets it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Case
+        - Tank node, ss_cold / ff_hot
+        - ss_cold
+        - ff_hot
+      * - 433 MHz, 1 V peak, RXEN high, 12 us
+        - 0.81 / 0.74 V
+        - 1.89 V, comparator
+        - 2.75 V, comparator
+      * - 433 MHz, 2 V peak, RXEN low, 6 us
+        - 0.99 / 0.90 V
+        - 1.88 V, shunts
+        - 2.38 V, shunts
+      * - 915 MHz, 1 V peak, RXEN high, 12 us
+        - 0.83 / 0.76 V
+        - 1.89 V, comparator
+        - 2.76 V, comparator
+      * - 915 MHz, 2 V peak, RXEN low, 6 us
+        - 0.99 / 0.91 V
+        - 1.90 V, shunts
+        - 2.31 V, shunts
+
+   The tank swing and the device peaks in the last microsecond match the
+   microsecond before within 1 mV. The comparator peaks with RXEN high are
+   transients; over the last microsecond the largest voltage is 1.52 and
+   1.54 V at ss_cold and 1.97 and 1.98 V at ff_hot, on the shunts. The
+   rectified outputs settle more slowly. Averaged over the last microsecond,
+   RECT_A at 433 MHz was 0.845 V at ss_cold and 1.067 V at ff_hot after
+   6 us (an earlier run of the same bench), and 0.838 and 1.098 V after
+   12 us, so it moves by at most 5 mV per microsecond at the end. Each corner took about 34 minutes of CPU on one thread, the
+   915 MHz run with RXEN high about 13 of them.
+
+   With RXEN low, the coupling capacitors pass part of the clamped swing to
+   the shunted nodes, which swing to about 0.43 V below VSS. Each shunt's
+   gate is at VDD, so at 1.95 V its gate sees 2.38 V to the node, the mux's
+   pfets see 2.24 V from RECT to their n-well on VDD, and the well, pulled
+   to -0.09 V by the forward junctions, sees 2.04 V to the deep n-well. Any
+   swing below VSS adds to 1.95 V at ff_hot, so a shunt gate driven below
+   VDD is needed, or shunts strong enough to hold the nodes above VSS.
+
+   With RXEN high and 1 V peak, the clamped swing still pumps RECT_A to the
+   output clamp's level, 1.10 V at ff_hot and 0.84 V at ss_cold, far above
+   the comparator's 0 to 0.45 V input range. The shunts of the upper stages
+   then see 1.97 V, and the comparator's input devices see up to 2.75 V in
+   a transient with their gates near 1.1 V. An output clamp near the top of
+   the comparator's range would address both.
+
+Input clamp
+-----------
+
+Two stacked diodes let the swing through
+   The first clamp had two diode-connected nfet_01v8_lvt in series each way.
+   The tank's source impedance at resonance is only about 43 ohm, and the
+   stack conducts near the peaks alone, so a source that gives 2 V peak
+   unclamped still drove the tank node to 1.47 to 1.59 V peak with
+   W = 100 um and 1.37 to 1.52 V with W = 400 um (ss, 0 C and ff, 70 C,
+   both bands). One diode each way conducts over more of the cycle. The
+   results below are one-off kit runs of the tank model and the two clamps
+   alone, 150 ns at each band, highest peak of the two bands.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Clamp, each way
+        - 1 V source, ss, 0 C
+        - 1 V source, ff, 70 C
+        - 2 V source, ss, 0 C
+        - 2 V source, ff, 70 C
+      * - two lvt diodes, W = 100 um
+        - 0.96 V
+        - 0.93 V
+        - 1.59 V
+        - 1.50 V
+      * - two lvt diodes, W = 400 um
+        - 0.96 V
+        - 0.91 V
+        - 1.52 V
+        - 1.37 V
+      * - one lvt diode, W = 400 um
+        - 0.76 V
+        - 0.66 V
+        - 0.91 V
+        - 0.79 V
+      * - one nfet_01v8 diode, W = 400 um
+        - 0.80 V
+        - 0.73 V
+        - 0.99 V
+        - 0.90 V
+
+   The clamp is one nfet_01v8 diode each way, W = 400 um in eight
+   fingers. The lvt diode holds about 0.1 V lower, but the standard
+   threshold keeps more margin at the 100 mV wake level.
+
+Clamp load at the wake level
+   At 100 mV peak and ff, 70 C, each clamp adds 0.79 pF to its tank node.
+   Its current is 217 uA peak at 433 MHz and 457 uA at 915 MHz, almost all
+   of it capacitive. The in-phase part, 3.2 uA and 14.1 uA, is 1.0% and
+   5.2% of the tank's own loss current at 100 mV, so the loaded Q falls by
+   about that much (``signoff sim signoff/olowur.toml input_clamp --corner
+   ff_hot``). The tank model takes the 0.79 pF out of each tank's
+   capacitance (``tank_cload``), so the resonance stays on the band.
 
 Comparator
 ----------

@@ -66,8 +66,9 @@ First review
      - 1 V peak on a tank node pumps a 4-stage output towards 5 V, beyond the
        1.8 V devices.
      - serious
-     - RXEN-low shunts on every bridge node, an output clamp, and stated
-       input limits (1 V peak with RXEN high, 2 V with RXEN low).
+     - RXEN-low shunts on every bridge node, an output clamp, an input
+       clamp on each tank node, and stated input limits (1 V peak with RXEN
+       high, 2 V with RXEN low).
      - overstress ``max_device_v`` (project row, at most 1.95 V)
    * - 7
      - Calibration runs with RXEN high, so a kept A bit sets WAKE_A, which
