@@ -1,7 +1,7 @@
 OLOWUR overstress bench: the blocks on the tank nodes at the largest inputs
 .include dual_tank.spice
 
-* large signals, so the default tolerances serve
+* large signals, so the default tolerances serve (within 12 mV of reltol = 1e-4)
 .param amp=1 fin=433e6 rxen_on=1
 
 vdd vdd 0 {vdd}

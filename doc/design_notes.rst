@@ -288,6 +288,13 @@ Overstress beyond 1.95 V
    12 us, so it moves by at most 5 mV per microsecond at the end. Each corner took about 34 minutes of CPU on one thread, the
    915 MHz run with RXEN high about 13 of them.
 
+   The bench keeps ngspice's default tolerances, because every voltage it
+   judges is hundreds of millivolts. The 433 MHz run with RXEN low at
+   ss_cold was repeated once at reltol = 1e-4. The largest device voltage
+   moved from 1.883 to 1.884 V over the run and from 1.821 to 1.833 V over
+   the last microsecond, the tank swing from 0.992 to 0.988 V and the lowest
+   well from -0.024 to -0.023 V, for 10 minutes of CPU against about 5.
+
    With RXEN low, the coupling capacitors pass part of the clamped swing to
    the shunted nodes, which swing to about 0.43 V below VSS. Each shunt's
    gate is at VDD, so at 1.95 V its gate sees 2.38 V to the node, the mux's
