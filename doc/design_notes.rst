@@ -280,13 +280,14 @@ Overstress beyond 1.95 V
 
    The tank swing and the device peaks in the last microsecond match the
    microsecond before within 1 mV. The comparator peaks with RXEN high are
-   transients; over the last microsecond the largest voltage is 1.52 and
-   1.54 V at ss_cold and 1.97 and 1.98 V at ff_hot, on the shunts. The
-   rectified outputs settle more slowly. Averaged over the last microsecond,
-   RECT_A at 433 MHz was 0.845 V at ss_cold and 1.067 V at ff_hot after
-   6 us (an earlier run of the same bench), and 0.838 and 1.098 V after
-   12 us, so it moves by at most 5 mV per microsecond at the end. Each corner took about 34 minutes of CPU on one thread, the
-   915 MHz run with RXEN high about 13 of them.
+   transients at the clock edge; over the last microsecond the largest
+   voltage is 1.52 and 1.54 V at ss_cold and 1.97 and 1.98 V at ff_hot, in
+   the shunt group. The rectified outputs settle more slowly. Averaged over
+   the last microsecond, RECT_A at 433 MHz was 0.845 V at ss_cold and
+   1.067 V at ff_hot after 6 us (an earlier run of the same bench), and
+   0.838 and 1.098 V after 12 us, so it moves by at most 5 mV per
+   microsecond at the end. Each corner took 33 to 36 minutes of CPU on one
+   thread, the 915 MHz run with RXEN high about 13 of them.
 
    The bench keeps ngspice's default tolerances, because every voltage it
    judges is hundreds of millivolts. The 433 MHz run with RXEN low at
@@ -296,19 +297,24 @@ Overstress beyond 1.95 V
    well from -0.024 to -0.023 V, for 10 minutes of CPU against about 5.
 
    With RXEN low, the coupling capacitors pass part of the clamped swing to
-   the shunted nodes, which swing to about 0.43 V below VSS. Each shunt's
-   gate is at VDD, so at 1.95 V its gate sees 2.38 V to the node, the mux's
-   pfets see 2.24 V from RECT to their n-well on VDD, and the well, pulled
-   to -0.09 V by the forward junctions, sees 2.04 V to the deep n-well. Any
-   swing below VSS adds to 1.95 V at ff_hot, so a shunt gate driven below
-   VDD is needed, or shunts strong enough to hold the nodes above VSS.
+   the shunted nodes, which swing to 0.56 V below VSS, and RECT_A to 0.29 V
+   below. The shunt gates' node is driven by a minimum inverter and carries
+   the swing through the gate capacitance, from 1.71 to 2.15 V. At ff_hot a
+   shunt then sees 2.38 V between gate and drain, the mux's pfets see 2.24 V
+   from RECT_A to their n-well on VDD, and the well, pulled to -0.09 V by
+   the forward junctions, sees 2.04 V to the deep n-well. The shunt gates
+   need a stiffer drive held below VDD, and the shunts must hold the nodes
+   nearer VSS.
 
    With RXEN high and 1 V peak, the clamped swing still pumps RECT_A to the
    output clamp's level, 1.10 V at ff_hot and 0.84 V at ss_cold, far above
-   the comparator's 0 to 0.45 V input range. The shunts of the upper stages
-   then see 1.97 V, and the comparator's input devices see up to 2.75 V in
-   a transient with their gates near 1.1 V. An output clamp near the top of
-   the comparator's range would address both.
+   the comparator's 0 to 0.45 V input range. The input pair is then off, and
+   when the clock rises its drains are kicked 0.65 to 0.8 V below VSS, so
+   the input devices see 2.6 to 2.75 V from drain to n-well. The shunt
+   gates' node is kicked 17 mV below VSS, so its inverter sees 1.97 V. An
+   output clamp near the top of the comparator's range would remove the
+   first. These pairs were found by one-off runs of the first 2 to 4 us of
+   the ff_hot cases at 433 MHz that print each pair.
 
 Input clamp
 -----------
