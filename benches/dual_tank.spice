@@ -3,8 +3,8 @@
 .param tank_la=12n tank_lb=6n
 .param tank_qa=9.5 tank_qb=10.6
 .param tank_fa=433e6 tank_fb=915e6
-* input capacitance of one rectifier (0.12 pF) and its clamp (0.79 pF), taken out of each tank
-.param tank_cload=0.91p
+* input capacitance of one rectifier (0.12 pF) and its clamp (0.86 pF at tt), taken out of each tank
+.param tank_cload=0.98p
 .param tank_ca={1/((2*3.14159265*tank_fa)^2*tank_la) - tank_cload}
 .param tank_cb={1/((2*3.14159265*tank_fb)^2*tank_lb) - tank_cload}
 

@@ -3,6 +3,8 @@ OLOWUR input clamp bench: its load on the tank nodes at the wake level
 
 .param amp=0.1 fin=433e6
 
+vdd vdd 0 {vdd}
+
 * floating antenna, 50 ohm; each clamp reads its current through a zero-volt source
 vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin})
 rsrc antenna tank_a 50
@@ -11,6 +13,13 @@ vsense_a tank_a clamp_a 0
 vsense_b tank_b clamp_b 0
 xclampa clamp_a 0 input_clamp
 xclampb clamp_b 0 input_clamp
+
+* the rectifiers share the tank nodes, enabled through 10 kohm
+xrecta tank_a rect_a rxen well_a vdd 0 rectifier
+xrectb tank_b rect_b rxen well_b vdd 0 rectifier
+xwells well_a well_b vdd 0 rectifier_bias
+vrxen rxen_s 0 {vdd}
+rrxen rxen_s rxen 10k
 .save v(tank_a) v(tank_b) i(vsense_a) i(vsense_b)
 
 .control

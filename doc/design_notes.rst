@@ -363,13 +363,40 @@ Two stacked diodes let the swing through
    threshold keeps more margin at the 100 mV wake level.
 
 Clamp load at the wake level
-   At 100 mV peak and ff, 70 C, each clamp adds 0.79 pF to its tank node.
-   Its current is 217 uA peak at 433 MHz and 457 uA at 915 MHz, almost all
-   of it capacitive. The in-phase part, 3.2 uA and 14.1 uA, is 1.0% and
-   5.2% of the tank's own loss current at 100 mV, so the loaded Q falls by
-   about that much (``signoff sim signoff/olowur.toml input_clamp --corner
-   ff_hot``). The tank model takes the 0.79 pF out of each tank's
-   capacitance (``tank_cload``), so the resonance stays on the band.
+   At 100 mV peak each clamp adds 0.79 to 0.92 pF to its tank node, almost
+   all of its current is capacitive, and the in-phase part is a few percent
+   of the tank's own loss current (100 mV over 310 ohm at 433 MHz and
+   366 ohm at 915 MHz), so the loaded Q falls by about that much. The
+   in-phase part rises with frequency, and more at ss than at ff, so it
+   comes from the resistance in series with the device capacitance and not
+   from conduction. Figures from ``signoff sim signoff/olowur.toml
+   input_clamp --corner tt,ss_cold,ff_hot``, with both rectifiers enabled on
+   the tank nodes:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Capacitance
+        - Current at 433 MHz, peak / in phase
+        - Current at 915 MHz, peak / in phase
+      * - tt
+        - 0.86 pF
+        - 234 / 4.1 uA (1.3%)
+        - 495 / 18.1 uA (6.6%)
+      * - ss_cold
+        - 0.92 pF
+        - 251 / 5.1 uA (1.6%)
+        - 530 / 22.3 uA (8.2%)
+      * - ff_hot
+        - 0.79 pF
+        - 217 / 3.2 uA (1.0%)
+        - 457 / 14.0 uA (5.1%)
+
+   The tank model takes 0.98 pF out of each tank's capacitance
+   (``tank_cload``, the clamp at tt and the rectifier), which puts the
+   loaded resonance at 433.3 and 916.4 MHz at tt (one-off AC runs of one
+   tank at a time with its clamp and rectifier).
 
 Comparator
 ----------
