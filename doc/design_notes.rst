@@ -287,7 +287,8 @@ Overstress beyond 1.95 V
    1.067 V at ff_hot after 6 us (an earlier run of the same bench), and
    0.838 and 1.098 V after 12 us, so it moves by at most 5 mV per
    microsecond at the end. Each corner took 33 to 36 minutes of CPU on one
-   thread, the 915 MHz run with RXEN high about 13 of them.
+   thread with the two corners side by side, and ff_hot 28 minutes alone,
+   the 915 MHz run with RXEN high about 13 of them.
 
    The bench keeps ngspice's default tolerances, because every voltage it
    judges is hundreds of millivolts. The 433 MHz run with RXEN low at
