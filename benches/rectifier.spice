@@ -4,10 +4,13 @@ OLOWUR rectifier bench
 
 * the rectifier nodes carry pA against uA of displacement current at RF, so the
 * default tolerances leave a false drift of mV per us. reltol settles it, and the step is held
-* at 1/40 of the rf period with trtol relaxed, which is within 5% of 1/200 of the period
-.options gmin=1e-15 reltol=1e-6 trtol=100
+* at 1/40 of the rf period with trtol relaxed. the biased rectifier carries enough current for
+* reltol = 1e-5 (design notes, tolerance of the biased rectifier)
+.options gmin=1e-15 reltol=1e-5 trtol=100
 
-.param vin_mv=100 fin=433e6 amp=0.1 tburst=0.5u
+.param fin=433e6 amp=0.1 tburst=0.5u
+* band 1 runs the 433 MHz burst alone, band 2 the 915 MHz one, 0 both
+.param band=0
 .param tclk=10u
 
 vdd vdd 0 {vdd}
@@ -17,8 +20,9 @@ vrf antenna TANK_B dc 0 ac 1 sin(0 {amp} {fin} {tburst})
 rsrc antenna TANK_A 50
 xtank TANK_A TANK_B 0 dual_tank
 
-xrecta TANK_A RECT_A rxen vdd 0 rectifier
-xrectb TANK_B RECT_B rxen vdd 0 rectifier
+xrecta TANK_A RECT_A rxen WELL_A vdd 0 rectifier
+xrectb TANK_B RECT_B rxen WELL_B vdd 0 rectifier
+xbias WELL_A WELL_B vdd 0 rectifier_bias
 
 * next stage: input mux and comparator, clocked at 100 kHz with codes at 0
 xmux RECT_A RECT_B 0 0 test ck INA INB vdd 0 input_mux
@@ -28,73 +32,91 @@ xcmp INA INB ck vdd 0 0 0 0 0 0 0 0 0 0 OUTA OUTB DEC vdd 0 comparator
 vrxen rxen_s 0 pwl(0 0 0.1u 0 0.102u {vdd})
 rrxen rxen_s rxen 10k
 vtest test 0 0
-.save v(TANK_A) v(TANK_B) v(RECT_A) v(RECT_B)
+vband band 0 {band}
 vck ck_s 0 pulse(0 {vdd} {tclk/2} 2n 2n {tclk/2-2n} {tclk})
 rck ck_s ck 10k
+
+.save v(TANK_A) v(TANK_B) v(RECT_A) v(RECT_B) v(WELL_A) v(WELL_B)
 
 .control
 set num_threads=1
 
-* idle offset, no rf
-alterparam amp=0
-reset
-tran 1n 4u 0 1n
-let diff = (v(RECT_A) - v(RECT_B)) * 1000
-meas tran idle_offset_mv avg diff from=3u to=4u
-
-* 433 mhz at 100 mv peak: gain of the tank at the burst frequency first
-foreach case 1 2 3 4
-  set fb = 433e6
-  set vwant = 0.1
-  set node = TANK_A
-  if $case = 2
+* one burst a band, 10 us long, 100 mV peak at the addressed tank node
+let band_choice = @vband[dc]
+foreach case 1 2
+  if band_choice eq 3 - $case
+    continue
+  end
+  if $case = 1
+    set band = a
+    set fb = 433e6
+    set node = TANK_A
+    let polarity = 1
+  else
+    set band = b
     set fb = 915e6
     set node = TANK_B
+    let polarity = -1
   end
-  if $case = 3
-    set vwant = 0.06
-  end
-  if $case = 4
-    set vwant = 0.14
-  end
+
+  * source amplitude from the tank's gain at the burst frequency
   alterparam fin=$fb
   reset
   ac lin 1 $fb $fb
-  let amplitude = $vwant / abs(v($node))
-  set av = "$&amplitude"
-  alterparam amp=$av
+  let source_amp = 0.1 / abs(v($node))
+  set amp_value = "$&source_amp"
+  alterparam amp=$amp_value
   reset
-  let tmax = 1 / $fb / 40
-  set tms = "$&tmax"
-  tran 0.1n 10.5u 0 $tms
-  let ncyc = floor(100e-9 * $fb)
-  let t5 = 5.5e-6 - ncyc / $fb
-  let t10 = 10.5e-6 - ncyc / $fb
-  set t5s = "$&t5"
-  set t10s = "$&t10"
-  let diff = (v(RECT_A) - v(RECT_B)) * 1000
-  let outa = v(RECT_A) * 1000
-  if $case = 1
-    meas tran vin_a_pp pp v(TANK_A) from=10u to=10.5u
-    let vin_a_mv = vin_a_pp * 500
-    print vin_a_mv
-    meas tran diff_5us_mv avg diff from=$t5s to=5.5u
-    meas tran diff_10us_mv avg diff from=$t10s to=10.5u
+  let step = 1 / $fb / 40
+  set step_value = "$&step"
+  tran 0.1n 10.5u 0 $step_value
+
+  let diff = polarity * (v(RECT_A) - v(RECT_B)) * 1000
+  meas tran node_pp pp v($node) from=10u to=10.5u
+  let vin_{$band}_mv = node_pp * 500
+  meas tran idle_a avg v(RECT_A) from=0.4u to=0.5u
+  meas tran idle_b avg v(RECT_B) from=0.4u to=0.5u
+  let idle_a_{$band}_mv = idle_a * 1000
+  let idle_b_{$band}_mv = idle_b * 1000
+  meas tran well_a avg v(WELL_A) from=0.4u to=0.5u
+  meas tran well_b avg v(WELL_B) from=0.4u to=0.5u
+  let well_a_{$band}_mv = well_a * 1000
+  let well_b_{$band}_mv = well_b * 1000
+  meas tran top_a max v(RECT_A)
+  meas tran top_b max v(RECT_B)
+  let top_{$band}_mv = 1000 * max(top_a, top_b)
+  print vin_{$band}_mv idle_a_{$band}_mv idle_b_{$band}_mv well_a_{$band}_mv well_b_{$band}_mv top_{$band}_mv
+
+  * difference averaged over 0.1 us windows, so the rf ripple cannot fake a crossing
+  let window = 0
+  let crossing = 0
+  while window lt 100
+    let start = 0.5u + window * 0.1u
+    let stop = start + 0.1u
+    let level = -1e9
+    meas tran level avg diff from=$&start to=$&stop
+    if crossing eq 0
+      if level gt 16
+        let crossing = (stop - 0.5u) * 1e6
+      end
+    end
+    if window eq 79
+      let diff_8us_{$band}_mv = level
+    end
+    if window eq 99
+      let diff_10us_{$band}_mv = level
+    end
+    let window = window + 1
   end
-  if $case = 2
-    meas tran vin_b_pp pp v(TANK_B) from=10u to=10.5u
-    let vin_b_mv = vin_b_pp * 500
-    print vin_b_mv
-    meas tran a_minus_b_10us avg diff from=$t10s to=10.5u
-    let b_minus_a_10us_mv = -a_minus_b_10us
-    print b_minus_a_10us_mv
+  print diff_8us_{$band}_mv diff_10us_{$band}_mv
+  if crossing gt 0
+    let t_cross_{$band}_us = crossing
+    print t_cross_{$band}_us
+  else
+    let diff_end_{$band}_mv = diff_10us_{$band}_mv
+    print diff_end_{$band}_mv
   end
-  if $case = 3
-    meas tran out_60mv_10us_mv avg outa from=$t10s to=10.5u
-  end
-  if $case = 4
-    meas tran out_140mv_10us_mv avg outa from=$t10s to=10.5u
-  end
+  destroy all
 end
 .endc
 .end

@@ -7,8 +7,11 @@ xclampa TANK_A VSS input_clamp
 xclampb TANK_B VSS input_clamp
 
 * rectifiers, identical copies
-xrecta TANK_A RECT_A RXEN VDD VSS rectifier
-xrectb TANK_B RECT_B RXEN VDD VSS rectifier
+xrecta TANK_A RECT_A RXEN WELL_A VDD VSS rectifier
+xrectb TANK_B RECT_B RXEN WELL_B VDD VSS rectifier
+
+* well bias, on whenever the supply is up
+xbias WELL_A WELL_B VDD VSS rectifier_bias
 
 * source select and sampling switch
 xmux RECT_A RECT_B FORCE_A FORCE_B TEST CK INA INB VDD VSS input_mux
@@ -29,6 +32,8 @@ xwake CK PHASE ENABLE RXEN OUTA OUTB WAKE_A WAKE_B VDD VSS wake_latch
 * wire load estimates between blocks
 crect_a RECT_A VSS 2f
 crect_b RECT_B VSS 2f
+cwell_a WELL_A VSS 2f
+cwell_b WELL_B VSS 2f
 cina INA VSS 1f
 cinb INB VSS 1f
 cck CK VSS 3f

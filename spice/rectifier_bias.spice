@@ -1,0 +1,20 @@
+.subckt rectifier_bias WELL_A WELL_B VDD VSS
+
+* source, an off lvt pfet
+* its subthreshold current sets the wells where their own n+ junctions take it, so the
+* bias is junction-referenced, needs no start-up and limits the junction current at ff, 70 C.
+* l=0.5 holds the current within 30% from 1.5 to 1.95 V; w=40 gives about 1.6 nA at tt
+xsource bias VDD VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58
+
+* feeds, one a well, so neither rectifier's rf reaches the other
+xfeed_a bias WELL_A VSS sky130_fd_pr__res_high_po_0p35 l=50
+xfeed_b bias WELL_B VSS sky130_fd_pr__res_high_po_0p35 l=50
+
+* decoupling, bottom plate on VSS
+* 1.25 pF holds each well within a few mV while RXEN rises and the stack's nodes swing
+xdecap_a WELL_A VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xdecap_b WELL_B VSS sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+
+* wire load estimates
+cbias bias VSS 2f
+.ends rectifier_bias
