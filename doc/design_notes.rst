@@ -55,7 +55,7 @@ Rectifier settling misses by an order of magnitude
         - +0.07 mV
         - 424 s
 
-   Attempt 3 is the design. At tt it gives 5.0 mV at 5 us and 1.6 mV at
+   Attempt 3 was the first cut. At tt it gives 5.0 mV at 5 us and 1.6 mV at
    10 us for 433 MHz, and RECT_B minus RECT_A is 1.1 mV at 10 us for
    915 MHz (rectifier bench, tt). The readings at 5 us fall in a high half,
    when the sampling switch has just opened and injected its channel charge
@@ -64,6 +64,141 @@ Rectifier settling misses by an order of magnitude
    Both disturbances are of the same order as the rectified signal, so the
    sampling switch's charge injection is the next thing to reduce once the
    rectifier is fast enough for it to matter.
+
+Forward body bias limited by the well's junction current
+   Every diode of a rectifier now sits in one isolated p-well (port WELL),
+   and the rectifier bias holds both wells above VSS. The bias is an off
+   pfet_01v8_lvt whose subthreshold current (about 1.6 nA at tt, 1.8 V) feeds
+   both wells through 50 um of res_high_po each, with a 1.25 pF MIM capacitor
+   on each well. Each well settles where its own n+ junctions take that
+   current, so the bias is junction-referenced and needs no start-up. With
+   RXEN low every stage node is at VSS and every junction conducts, so the
+   wells sit lowest then (0.249 V at tt), and a burst that follows RXEN
+   soon after meets that level. After a long idle with RXEN high the nodes
+   have risen and the wells reach 0.33 V.
+
+   The 3 nW budget of the bias sets the speed. With an ideal source the
+   speed grows steeply with the well voltage, but the junction current
+   grows about 4.4 times for each 50 mV (3.8 nA for one W = 30 um rectifier
+   at 0.3 V, tt, RXEN low, and 17 nA at 0.35 V), and the bias must supply
+   it from VDD. The attempts below ran a one-off copy of the rectifier bench
+   (433 MHz, 100 mV peak at TANK_A, the real mux and comparator, tt,
+   1.8 V, reltol = 1e-5) and give RECT_A minus RECT_B 8 us after the
+   burst starts. No attempt crossed 16 mV.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Diodes (W, L)
+        - Coupling
+        - Well
+        - At 8 us
+        - CPU
+      * - 10 um, 0.5 um
+        - 150 fF
+        - 0.30 V, ideal source
+        - 10.8 mV (reltol = 1e-6)
+        - 661 s
+      * - 10 um, 0.5 um
+        - 150 fF
+        - 0.40 V, ideal source
+        - 15.4 mV (reltol = 1e-6)
+        - 670 s
+      * - 30 um, 0.5 um
+        - 430 fF
+        - 0.30 V, ideal source
+        - 13.5 mV
+        - 392 s
+      * - 30 um, 0.5 um, first stage on the tank node
+        - 430 fF
+        - 0.30 V, ideal source
+        - 13.2 mV
+        - 391 s
+      * - 20 um, 0.5 um
+        - 300 fF
+        - bias block, 0.261 V
+        - 8.85 mV
+        - 381 s
+      * - 30 um, 0.5 um
+        - 430 fF
+        - bias block, 0.248 V
+        - 9.49 mV
+        - 376 s
+      * - 10 um, 0.5 um
+        - 150 fF
+        - bias block, 0.282 V
+        - 7.70 mV
+        - 365 s
+      * - 30 um, 0.5 um
+        - 300 fF
+        - bias block, 0.248 V
+        - 8.11 mV
+        - 369 s
+
+   The design is the W = 30 um, 430 fF row, whose stack has about three
+   times the output capacitance of the hold capacitors, mux and wiring.
+   Coupling the first stage straight to the tank node saved nothing.
+
+   The rectified difference moves in steps set by the sampling switch. While
+   the switch is closed (the low half of the clock) the outputs share their
+   charge with the hold capacitors and rise by about 0.4 mV per us. When it
+   opens the outputs jump to the level of the stack behind them (1.8 mV to
+   about 10 mV at 4.5 us in the design), and when it closes again they fall
+   back toward the held level (1.8 mV 10 us into the burst). The comparator
+   decides on the held level, which stays far below the difference printed
+   at 8 us.
+
+Tolerance of the biased rectifier
+   A 2 us burst on the design (433 MHz, 100 mV peak, tt, one-off copy of
+   the rectifier bench with the bias block) gave these values of RECT_A
+   minus RECT_B 2 us after the burst starts. The bench uses reltol = 1e-6
+   with the step held at 1/15 of the RF period.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - reltol
+        - Step, RF periods
+        - At 2 us
+        - Against 1e-7
+        - CPU
+      * - 1e-7
+        - 1/40
+        - 1.183 mV
+        -
+        - 501 s
+      * - 1e-6
+        - 1/40
+        - 1.151 mV
+        - -2.7%
+        - 208 s
+      * - 1e-5
+        - 1/40
+        - 0.902 mV
+        - -24%
+        - 117 s
+      * - 1e-6
+        - 1/20
+        - 1.156 mV
+        - -2.3%
+        - 184 s
+      * - 1e-6
+        - 1/15
+        - 1.156 mV
+        - -2.3%
+        - 171 s
+
+Well bias spreads over process
+   The off pfet's leakage spreads over four decades between ss, 0 C and
+   ff, 70 C, while the junctions that load it hardly move with process.
+   With RXEN low the wells sit at 0.13 V at ss, 0 C, 1.5 V and at 0.30 V at
+   ff, 70 C, 1.95 V, where the bias draws 255 nA; after a long idle they
+   reach 0.18 V and 0.40 V (operating points of both rectifiers with the
+   bias block). At ff, 70 C the idle outputs reach 0.31 V and the idle
+   offset 1.83 mV sigma over 30 samples (rectifier_idle bench), against
+   1.06 mV at tt. A bias current that does not depend on process would
+   keep the wells near 0.25 V after RXEN low at tt and let them rise at
+   cold and fall at ff, 70 C.
 
 Default tolerances give a false rectified drift
    A single stage at 433 MHz drifted negative by 2.7 mV per us with
@@ -84,9 +219,12 @@ gmin across every junction
 Kit well diode stalls the transient
    The kit's p-well to deep n-well diode carries a near-zero series
    resistance, and with it a 1 us transient of the rectifier bench took ten
-   times as long, with many rejected points. Each well is modelled by its
-   capacitance at 1.8 V reverse bias from an AC run of the kit diode (11.8,
-   11 and 3.1 fF). Its leakage, about 1 fA, is left out.
+   times as long, with many rejected points. Each rectifier's shared well is
+   modelled by its capacitance to the deep n-well at 1.8 V reverse bias,
+   scaled from an AC run of the kit diode (11.8 fF for the well of one
+   W = 10 um diode) to 200 fF for eight W = 30 um diodes. Its leakage, about
+   10 fA, is left out. The n+ to p-well junctions are in the MOS junction
+   model, since every diode's body is the well and carries ad, as, pd and ps.
 
 Whole-circuit RF runs exceed the CI budget
    At the tolerances above, the whole circuit costs about 110 s of CPU per
