@@ -137,7 +137,10 @@ Forward body bias limited by the well's junction current
 
    The design is the W = 30 um, 430 fF row, whose stack has about three
    times the output capacitance of the hold capacitors, mux and wiring.
-   Coupling the first stage straight to the tank node saved nothing.
+   Coupling the first stage straight to the tank node saved nothing. On the
+   rectifier bench at its own tolerance (reltol = 1e-6, step 1/15 of the RF
+   period) the design reaches 11.5 mV at 8 us and 2.8 mV at 10 us for
+   433 MHz at tt, 1.8 V, with no crossing of 16 mV (about 870 s of CPU).
 
    The rectified difference moves in steps set by the sampling switch. While
    the switch is closed (the low half of the clock) the outputs share their
