@@ -1,7 +1,10 @@
 OLOWUR overstress bench: the blocks on the tank nodes at the largest inputs
 .include dual_tank.spice
 
-* large signals, so the default tolerances serve (within 12 mV of reltol = 1e-4)
+* large signals, so the default reltol serves (within 12 mV of reltol = 1e-4). the step is held
+* at 1/20 of the rf period with truncation-error control off, which takes about a third of
+* the points that the truncation control asks for
+.options trtol=1e4
 .param amp=1 fin=433e6 rxen_on=1
 
 vdd vdd 0 {vdd}
