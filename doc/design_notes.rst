@@ -331,16 +331,70 @@ Truncation-error control set the RF step
         - 1.1892
         - 11 s
 
-   With truncation control off, reltol = 1e-5 agrees with 1e-6, and every
-   point takes about three Newton iterations whatever the tolerance, so the
-   cost follows the number of points. On the whole circuit (wake A bench, tt,
-   1 us of 433 MHz after 1.5 us without RF) the new settings took about 90 s of
-   CPU per microsecond of RF against about 270 s with the old ones. Device
-   bypass saved 20% there but moved RECT_A minus RECT_B by 0.5 mV in 1 us, so
-   it stays off, and KLU saved 3%. ngspice's ``option`` command does not
-   change trtol in a paused run, so one setting serves the whole run. The
-   comparison is repeated on the forward-biased rectifier in the rectifier
-   section.
+   Every point takes about three Newton iterations whatever the tolerance,
+   so the cost follows the number of points. On these loads reltol = 1e-5
+   agreed with 1e-6, but with the input mux and clocked comparator behind
+   the forward-biased design it did not. The same one-off copy of the
+   rectifier bench as in the entry on the tolerance of the biased rectifier
+   (2 us of burst, tt, against 1.183 mV at reltol = 1e-7 and 1/40 of the
+   period) gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Step, truncation control off
+        - reltol
+        - At 2 us
+        - Against 1e-7
+        - CPU
+      * - grid of five
+        - 1e-6
+        - 1.2035 mV
+        - +1.7%
+        - 55 s
+      * - grid of five
+        - 1e-5
+        - 1.0261 mV
+        - -13%
+        - 46 s
+      * - uniform 1/20
+        - 1e-5
+        - 1.0335 mV
+        - -13%
+        - 55 s
+      * - grid of four
+        - 1e-6
+        - 1.2588 mV
+        - +6.4%
+        - 47 s
+      * - grid of three
+        - 1e-6
+        - 1.2963 mV
+        - +9.6%
+        - 42 s
+      * - grid of three
+        - 1e-5
+        - 1.1683 mV
+        - -1.3%
+        - 32 s
+
+   The wake benches therefore use the grid of five at reltol = 1e-6. The
+   common-mode bench uses the grid of three at reltol = 1e-6, which reads the
+   rectified current about 10% high, because its row counts wakes of two
+   paths driven alike. The disabled bench uses the grid of three at
+   reltol = 1e-5, because the shunts hold every rectifier node there.
+   Raising vntol to 1e-4 left the grid-of-five figure unchanged to five
+   digits, and a looser abstol (1e-10) read 13% low. The rectifier bench,
+   which no row reads, keeps its own step of 1/15 of the period with trtol
+   relaxed.
+
+   On the whole circuit (wake A bench, tt, 1 us of 433 MHz after 1.5 us
+   without RF) the grid of five took about 90 s of CPU per microsecond of RF
+   at reltol = 1e-5 and 1e-6 alike, against about 270 s with the old
+   settings. Device bypass saved 20% there but moved RECT_A minus RECT_B by
+   0.5 mV in 1 us, and with vntol = 1e-9 it saved 8% and still moved it by
+   0.04 mV, so it stays off. KLU saved 3%. ngspice's ``option`` command does
+   not change trtol in a paused run, so one setting serves the whole run.
 
 A control-block save is dropped by reset
    The first sign-off run lost its common-mode run at ss_cold to the kernel's
@@ -365,6 +419,13 @@ Source amplitude from the AC gain lands high at 915 MHz
    a 0.3 us transient of the whole circuit with the receiver enabled, which
    costs about a tenth of a wake run. The wake A bench at tt then applied
    100.6 mV (first-cut rectifier, ``signoff sim`` deck run alone).
+
+The AC gain was lost after the trial transient
+   The first amplitude correction scaled the AC result by the trial's
+   measured swing, but a vector of the AC plot is not visible once a
+   transient has made a new current plot, and the control block stopped
+   with 'amplitude is not available' (wake A bench, tt). The AC result is
+   now kept as a control-language string before the trial.
 
 RF ripple faked a threshold crossing
    A first wake A trial found the 16 mV crossing 0.4 ns after the burst
@@ -607,6 +668,11 @@ DAC step depends on the input common mode
    before the latch trips. It is not used, because the specification names a
    StrongARM comparator. The threshold rows over common mode (threshold_a,
    threshold_b) stay pending with the first cut's figures.
+
+A differential probe voided a resolve run
+   ``meas ... find v(ina,inb)`` gives 'no such vector' in ngspice, and the
+   sign-off voids a run with any error (resolve bench, ss, 0 C). The kick
+   measure now reads the A and B measures apart and takes their difference.
 
 DEC latch metastable at the operating point
    The NOR latch solved at 0.74 V and drew 3 uA. The resolve bench starts

@@ -154,3 +154,91 @@ Three more cases were found by reading the plan and the specification.
      - The rectifier bench loads both rectifiers with the input mux and the
        clocked comparator from the first comparison.
      - rectifier bench
+
+Review after the first cut
+--------------------------
+
+The first transistor-level cut showed that the rectifier was about ten times
+too slow at tt and a hundred times at ss, 0 C, so the rectifier, the
+comparator's input and the budgets were revised and reviewed again. Cases 16
+to 18 were found by reading the revised plan and by hand calculation, cases 19
+to 22 came from the first cut's benches and one-off kit runs of its
+rectifier, and case 23 from reading those runs against the comparator's input
+range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At 110 s of CPU per microsecond of 433 MHz the RF benches alone need
+       about 840 CPU-minutes over three corners, against 200.
+     - serious
+     - RF benches step on a breakpoint grid from the burst on with
+       truncation-error control off, wake runs stop once their verdict is
+       settled, overstress runs on the blocks that the tank nodes reach, and
+       each setting was compared with a tighter run.
+     - CPU table in the README; the step comparisons in the design notes
+   * - 17
+     - A well bias gated by RXEN charges about 0.15 pF from a nW source and is
+       still settling when a burst arrives one period after RXEN rises.
+     - serious
+     - The well bias runs whenever the supply is up and is part of the
+       rectifier and overstress benches.
+     - the rectifier bench's well voltage at the burst; wake_a and wake_b,
+       which raise RXEN one period before the burst
+   * - 18
+     - If RXEN low shunted only the bridge nodes, each stage would keep its
+       voltage, and the first A decision after RXEN rises would set WAKE_A
+       again with no signal.
+     - serious
+     - RXEN low shorts every stage, and the closed sampling switch takes the
+       hold capacitors to VSS with the outputs.
+     - reenable ``wakes`` (row reenable)
+   * - 19
+     - A diode conducts only near the peaks, each coupling capacitor must
+       charge to its stage's level, and the hold capacitors load the output,
+       so the first cut reached 1.6 mV of RECT_A minus RECT_B 10 us into a
+       100 mV burst at tt against 16 mV.
+     - serious
+     - Forward body bias on one isolated p-well per rectifier, diodes wide
+       enough that the stack's own output capacitance is three times its load.
+     - rectifier bench crossing times; wake_a, wake_b
+   * - 20
+     - With the well at 0.3 V the junction current raises both idle outputs
+       to 0.10 V at tt and 0.21 V at ff, 70 C within 500 us, and a few
+       percent of mismatch in that level is an untrimmed offset.
+     - serious
+     - The well voltage is set so that the idle A-to-B difference stays
+       within 1.5 mV sigma over mismatch.
+     - rectifier_idle ``idle_diff_mv`` over 30 samples at tt and ff_hot
+       (row rectifier_idle_offset)
+   * - 21
+     - The code-8 threshold fell from 13.0 mV at 0 V common mode to 3.6 mV
+       at 0.45 V (ss, 0 C), and the rectifier outputs rise with the signal
+       and the well current, so the threshold in use is not the trimmed one.
+     - serious
+     - The code-8 threshold stays within 20% of 16 mV from 0 to 0.45 V.
+     - resolve ``thr_a_mv`` and ``thr_b_mv`` at 0, 0.2 and 0.45 V (rows
+       threshold_a and threshold_b)
+   * - 22
+     - The untrimmed offset was 10.4 mV sigma at ss, 0 C, and sample 26 sat
+       at +25 mV, beyond what the one-sided DAC pulls back.
+     - serious
+     - Offset before trim of 4 mV sigma at ss, 0 C, by the latch's sizing
+       against the pair's gain.
+     - trim_a, trim_b, trim_wake_a, trim_wake_b
+   * - 23
+     - Idle outputs at 0.21 V plus the rise under 50 us of equal tones can
+       take both comparator inputs above 0.45 V, where the threshold is not
+       known.
+     - serious
+     - The rectifier outputs stay within 0 to 0.45 V under every bench
+       condition, or the comparator is shown to decide there.
+     - common_mode ``rect_max_mv``; the rectifier bench's highest output
+       level; overstress, which shows the outputs at 1 V peak
