@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 RTL := rtl/olowur_trim.sv
 TESTS := build/tests/rtl
 
-.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff clean
+.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff crossed clean
 
 all: rtl synth
 
@@ -69,6 +69,19 @@ test-leakage:
 
 signoff: all
 	signoff run signoff/olowur.toml
+
+# each block's shortest bench once at the crossed corners, outside CI
+CROSSED_CORNERS := ss_hot ff_cold sf_cold fs_cold
+CROSSED_BENCHES := power reenable blocks rectifier_idle
+
+crossed: all
+	@mkdir -p build/crossed
+	for corner in $(CROSSED_CORNERS); do \
+	  for bench in $(CROSSED_BENCHES); do \
+	    signoff sim corners/crossed.toml $$bench --corner $$corner > build/crossed/$$bench.$$corner.log || exit 1; \
+	  done; \
+	  signoff sim corners/crossed.toml resolve --corner $$corner --at vcm=0,0.2,0.45 > build/crossed/resolve.$$corner.log || exit 1; \
+	done
 
 clean:
 	rm -rf build/rtl build/synth $(TESTS)

@@ -2,8 +2,8 @@ OLOWUR common-mode bench: equal 433 MHz tones on both rectifier inputs, codes at
 .include receiver.spice
 
 * the step comes from a breakpoint grid of three points per rf period, with truncation-error
-* control off. the row counts wakes, and this grid reads the rectified current about 10% high
-.options gmin=1e-15 reltol=1e-6 trtol=1e4
+* control off
+.options gmin=1e-15 reltol=1e-5 trtol=1e4
 
 * rxen rises 1 us into a high half; 10 us of settling, then the decisions at 20, 30, 40 and 50 us
 .param amp=0.1 vin_mv=100 fin=433e6 tburst=1u

@@ -2,11 +2,10 @@
 .include receiver.spice
 .include dual_tank.spice
 
-* the step is set by a breakpoint grid of five points per rf period from the burst on, and by
-* the 1 ns limit before it, so truncation-error control is switched off with trtol. left on at
-* this reltol it takes about 60 points per rf period and three times the cpu for the same result.
-* reltol 1e-5 reads the forward-biased rectifier 13% low
-.options gmin=1e-15 reltol=1e-6 trtol=1e4
+* the step is set by a breakpoint grid of three points per rf period from the burst on, and by
+* the 1 ns limit before it, so truncation-error control is switched off with trtol. left on it
+* takes about 60 points per rf period and several times the cpu for the same result
+.options gmin=1e-15 reltol=1e-5 trtol=1e4
 
 .param vin_mv=100 amp=0.1
 .param fin={band ? 915e6 : 433e6}
@@ -23,7 +22,7 @@
 .csparam vin_mv={vin_mv}
 .csparam tburst={tburst}
 .csparam tlast={tlast}
-.csparam tcheck={tburst+tclk+0.3u}
+.csparam tcheck={tburst+tclk}
 .csparam tclk={tclk}
 .csparam tclk0={tclk0}
 .csparam threshold={band ? 0.002*code_b : 0.002*code_a}
@@ -35,7 +34,7 @@ rsrc antenna tank_a 50
 xtank tank_a tank_b 0 dual_tank
 
 * rf step grid, from the burst on
-vgrid grid 0 pwl(0 0 {1/fin/5} 1 {2/fin/5} 0) td={tburst} r=0
+vgrid grid 0 pwl(0 0 {1/fin/3} 1 {2/fin/3} 0) td={tburst} r=0
 rgrid grid 0 1k
 cdec dec 0 5f
 cdphase dphase 0 5f

@@ -4,21 +4,24 @@ OLOWUR is a dual-band wake-up receiver macro in SKY130 for a 433/915 MHz ISM
 sensor-node radio. Two series LC tanks, tuned to 433 MHz and 915 MHz, share a
 junction on VSS, and the antenna drives their two outer nodes. A burst appears
 across the tank that resonates, and each tank node feeds its own 4-stage
-full-bridge rectifier of diode-connected nfet_01v8_lvt. One clocked StrongARM
-comparator weighs rectifier A against rectifier B, so energy that reaches both
-tanks is common mode. The comparator alternates an A test and a B test, and a
-5-bit capacitive offset DAC on each regeneration node sets each test's
-threshold in 2 mV steps. A win sets WAKE_A or WAKE_B, held until RXEN falls.
-A production trim sequencer finds the code of each test's threshold against a
-forced input and shifts both codes out.
+full-bridge rectifier of diode-connected nfet_01v8_lvt. Every diode of a
+rectifier sits in one isolated p-well, and a junction-referenced bias holds
+both wells about 0.25 V above VSS, so that forward body bias speeds the
+diodes. A wide diode each way on each tank node clamps the largest inputs.
+One clocked StrongARM comparator weighs rectifier A against rectifier B, so
+energy that reaches both tanks is common mode. The comparator alternates an A
+test and a B test, and a 5-bit capacitive offset DAC on each regeneration
+node sets each test's threshold in 2 mV steps. A win sets WAKE_A or WAKE_B,
+held until RXEN falls. A production trim sequencer finds the code of each
+test's threshold against a forced input and shifts both codes out.
 
 ```
         antenna (50 ohm, floating)
-TANK_A ──┬─────────── rectifier A ── RECT_A ─┐
-     [433 MHz]                               ├─ input mux ─ INA, INB ─ comparator ─ wake latch ─ WAKE_A
-VSS ─────┤                                   │  and sampling             │  (DACs, footer,             WAKE_B
-     [915 MHz]                               │  switch                   │   decision latch)
-TANK_B ──┴─────────── rectifier B ── RECT_B ─┘     │                     │ DEC, DPHASE
+TANK_A ──┬── clamp ── rectifier A ── RECT_A ─┐
+     [433 MHz]          │ WELL_A             ├─ input mux ─ INA, INB ─ comparator ─ wake latch ─ WAKE_A
+VSS ─────┤        rectifier bias             │  and sampling             │  (DACs, footer,             WAKE_B
+     [915 MHz]          │ WELL_B             │  switch                   │   decision latch)
+TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │                     │ DEC, DPHASE
                   FORCE_A, FORCE_B ────────────────┘                     │
    CLK, RXEN, TEST ─ phase divider ─ CK, PHASE, ENABLE      trim sequencer ── TRIM_OUT
    CODE_A, CODE_B ─ code select ─ DAC codes  ◄──────────── trial code
@@ -66,6 +69,7 @@ listed with its reason in `signoff/pending`.
 make            # sequencer for co-simulation, synthesis and library leakage
 make signoff    # signoff run signoff/olowur.toml
 make test       # the project's own tests: Icarus reset and directed benches, leakage sum
+make crossed    # each block's shortest bench at the crossed corners of corners/crossed.toml
 bash .ci/run    # all of the above, as CI runs it
 ```
 
@@ -86,7 +90,8 @@ and awk from Debian.
 | `spice/` | one subcircuit per leaf block and `olowur_core.spice` above them |
 | `rtl/` | the trim sequencer, and a wrapper for co-simulation |
 | `benches/` | ngspice testbenches, the dual-tank bench model and the receiver fixture |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations, the locked limits and the pending list |
+| `corners/` | the crossed corners for design runs, which CI does not run |
 | `scripts/` | synthesis and Liberty leakage, in Tcl |
 | `tests/` | Icarus benches and the test runner |
 | `doc/` | design review and design notes |
