@@ -230,19 +230,23 @@ Kit well diode stalls the transient
    model, since every diode's body is the well and carries ad, as, pd and ps.
 
 Whole-circuit RF runs exceed the CI budget
-   At the tolerances above, the whole circuit costs about 110 s of CPU per
-   microsecond of a 433 MHz burst and twice that at 915 MHz, on one thread
-   (a 1 us trial of the wake A bench, tt). A wake run needs at least one
-   clock period of burst to decide whether the difference crosses the
-   threshold in time, and a wake B run also needs two periods of clock
-   before its burst, all at the RF step. That is over 30 minutes for wake A
-   and about an hour for wake B at each point, against a CI run of at most
-   two hours for every row, corner and sample together. The wake benches
-   stop after the other test's decision when the difference has not crossed
-   within a period (the latency is then beyond the limit, so the rest of the
-   run cannot change the verdict), and each run is given 6 minutes in CI. Runs
-   that do not finish in that time fail, and their rows stay pending with
-   the rectifier bench's figures.
+   At the first cut's tolerances the whole circuit cost about 110 s of CPU
+   per microsecond of a 433 MHz burst and twice that at 915 MHz, and each
+   wake run was cut at 6 minutes in CI, so its rows were never measured. The
+   wake runs now end once their verdict is settled: right after the other
+   test's decision 9.8 us into the burst when the difference has not crossed
+   the threshold, or at the wake edge of the second decision of their own
+   test when it has. They step as in the entry on truncation-error control.
+
+   A first clean-clone run with the grid of five at reltol = 1e-6 (commit
+   3330de7, stopped after 48 minutes) showed what that costs with eight runs
+   side by side: 21 to 22 minutes for each wake A run that stops at the
+   other test's decision, 40 minutes for wake A at ff_hot, 1.5 V, which
+   crossed and went on to the wake, and 44 minutes for wake B at ss_cold.
+   The 915 MHz runs that cross would have taken about 90 minutes, and the
+   whole run about two hours, against CI's limit of 120 minutes. The benches
+   moved to the grid of three at reltol = 1e-5. The CPU table in the README
+   has the run that followed.
 
 Common-mode levels at reltol = 1e-4 were not true
    The first common-mode bench ran at reltol = 1e-4 and relied on the
@@ -378,11 +382,9 @@ Truncation-error control set the RF step
         - -1.3%
         - 32 s
 
-   The wake benches therefore use the grid of five at reltol = 1e-6. The
-   common-mode bench uses the grid of three at reltol = 1e-6, which reads the
-   rectified current about 10% high, because its row counts wakes of two
-   paths driven alike. The disabled bench uses the grid of three at
-   reltol = 1e-5, because the shunts hold every rectifier node there.
+   The wake, common-mode and disabled benches use the grid of three at
+   reltol = 1e-5, 1.3% below the reference for 58% of the CPU of the grid of
+   five at 1e-6, which they used first (see the entry on the CI budget).
    Raising vntol to 1e-4 left the grid-of-five figure unchanged to five
    digits, and a looser abstol (1e-10) read 13% low. The rectifier bench,
    which no row reads, keeps its own step of 1/15 of the period with trtol
