@@ -603,6 +603,39 @@ Clamp load at the wake level
    loaded resonance at 433.3 and 916.4 MHz at tt (one-off AC runs of one
    tank at a time with its clamp and rectifier).
 
+Crossed corners
+---------------
+
+corners/crossed.toml crosses the transistor corner with the opposite supply,
+temperature and passives: ss_hot (ss, 1.95 V, 70 C, resistors and capacitors
+low), ff_cold (ff, 1.5 V, 0 C, high), sf_cold and fs_cold (1.5 V, 0 C, high).
+``make crossed`` runs each block's shortest bench at each of them. Only
+ss_hot has been run so far (``signoff sim corners/crossed.toml BENCH --corner
+ss_hot`` on commit ff17f33), and its resolve run only at 0 V common mode. The
+other three corners and the rest of resolve were stopped unrun, to keep the
+machine for the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_hot
+   * - power
+     - 31.9 nW (limit 40 nW at tt)
+   * - blocks
+     - no false wake, no double toggle
+   * - reenable
+     - WAKE_A set at the start, no wake after RXEN returns
+   * - rectifier_idle
+     - both outputs 195 mV, wells 0.229 V, no mismatch run
+   * - resolve, 0 V common mode
+     - decision in 21.6 ns, code-8 threshold +24.3 mV
+
+The code-8 threshold at ss_hot lies outside the 12.8 to 19.2 mV band of the
+threshold rows, above it where the locked corners fall below it at 0.45 V, so
+the single-stack comparator's threshold spreads with process and temperature
+as well as with common mode. It stands with the pending threshold rows.
+
 Comparator
 ----------
 
