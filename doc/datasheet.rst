@@ -6,6 +6,16 @@ sets WAKE_A and a burst at 915 MHz sets WAKE_B. Each band is detected by its
 own tank and 4-stage rectifier, and one comparator weighs the two rectified
 outputs against each other, so energy in both bands wakes nothing.
 
+The rectifier diodes are diode-connected nfet_01v8_lvt (W = 30 um,
+L = 0.5 um on the driven side) with 430 fF MIM coupling. All diodes of one
+rectifier share an isolated p-well, which a junction-referenced bias holds
+above VSS whenever the supply is up (0.25 V at tt with RXEN just raised, up
+to 0.33 V after a long idle), so that forward body bias lowers their
+threshold. The bias is an off lvt pfet whose leakage the wells' own
+junctions take, so it needs no start-up and draws 3 nW at tt. A wide
+standard-vt diode each way on each tank node holds the largest inputs below
+1 V peak.
+
 Every figure below is from the schematic (transistor level, with junction
 areas and estimated wire loads) unless it says otherwise. No figure comes
 from an extracted layout yet, and the real-number model is not built yet.
@@ -64,7 +74,8 @@ Operating conditions
    * - Temperature
      - 0 to 70 C
    * - Largest input at a tank node
-     - 1 V peak with RXEN high, 2 V peak with RXEN low
+     - a source that would drive it to 1 V peak with RXEN high, or 2 V peak
+       with RXEN low; the clamps hold the node to 0.74 to 0.99 V peak
    * - Clock
      - 10 to 100 kHz
 
@@ -105,8 +116,8 @@ TEST is high.
 Results
 -------
 
-Figures from the sign-off run of commit 721a343 (``bash .ci/run`` in a clean clone).
-All are from the schematic.
+Figures from the sign-off run of commit 85bae02 (``bash .ci/run`` in a clean
+clone). All are from the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -114,31 +125,46 @@ All are from the schematic.
    * - Quantity
      - Value
      - Condition
-   * - Supply power
-     - 20.6 nW (limit 40 nW)
-     - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
-   * - Comparator decision, 1 mV beyond threshold, code 31
-     - 38.4 ns at 0 V, 40.7 ns at 0.45 V common mode (limit 200 ns)
-     - ss, 1.5 V, 0 C
-   * - Code-8 threshold of the A test
-     - +13.0 mV at 0 V, +3.6 mV at 0.45 V common mode
-     - ss, 1.5 V, 0 C
-   * - Trimmed threshold error
-     - within 3 mV at 27 of 30 samples (A) and 29 of 30 (B); worst 9.1 mV
-     - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
-   * - Untrimmed offset
-     - 10.4 mV sigma
-     - ss, 1.5 V, 0 C, 30 samples
+   * - Wake latency, 100 mV peak, worst clock phase
+     - 24.5 us at 433 MHz (crossing 4.5 us); 915 MHz does not cross 16 mV
+       in time
+     - ff, 1.5 V, 70 C, 100 kHz, codes at 8
+   * - Wake latency, 100 mV peak
+     - not met: no crossing of 16 mV by the first decision 9.8 us into the
+       burst, either band
+     - tt at 1.5 and 1.8 V, and ss, 1.5 V, 0 C
+   * - Wrong wake during a burst
+     - none
+     - every corner, both bands
    * - Wakes with RXEN low, 100 mV peak 433 MHz
      - none
      - every corner
    * - Wakes with equal 100 mV peak 433 MHz tones on both inputs
-     - none over four decisions
+     - none over four decisions after 10 us (rectifier outputs up to 581 mV)
      - every corner, codes at 8
-   * - Wake latency at 100 mV peak
-     - not measured; the rectified difference stays below the threshold
-     - see the README
+   * - Wakes after RXEN low for one period, from WAKE_A set and A 100 mV
+       above B
+     - none over four decisions
+     - every corner
+   * - Supply power
+     - 23.2 nW (single-bench run) (limit 40 nW)
+     - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
+   * - Comparator decision, 1 mV beyond threshold, code 31
+     - 40.7 ns at 0.45 V, 38.4 ns at 0 V common mode (single-bench run) (limit 200 ns)
+     - ss, 1.5 V, 0 C
+   * - Code-8 threshold of the A test
+     - +13.1 mV at 0 V, +3.6 mV at 0.45 V common mode
+     - ss, 1.5 V, 0 C
+   * - Trimmed threshold error
+     - within 3 mV at 17 of the 18 samples finished (A, worst 8.06 mV) and 18 of 18 (B, worst 2.96 mV)
+     - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
+   * - Idle RECT_A minus RECT_B over mismatch
+     - 1.06 mV sigma at tt, 1.83 mV at ff, 1.95 V, 70 C (single-bench runs)
+     - 30 samples
+   * - Largest voltage across a device at the largest inputs
+     - 1.90 V at ss, 2.76 V at ff (clamp runs on the default step) (limit 1.95 V)
+     - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
 
-The wake latency is the specification's main figure and is not met: the
-rectified difference at 100 mV peak grows by a few millivolts in 10 us at tt,
-against a threshold of 16 mV at code 8.
+The wake latency is the specification's main figure and is met only for
+433 MHz at the fast corner. At tt the rectified difference reaches about 11.5 mV of the
+16 mV threshold 8 us into the burst.

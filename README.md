@@ -29,39 +29,46 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off run of commit 721a343 (`bash .ci/run` in a clean clone, 8 cores, 2026-12-19), read from its run folders. It ended SIGNOFF OPEN, with every miss on the pending list, and `make test` passed 3 of 3. Every figure is from the schematic: transistors with junction areas and estimated wire loads. No figure is from an extracted layout or from the model yet.
+The figures below come from the sign-off run of commit 85bae02 (`bash .ci/run`
+in a clean clone with an empty HOME, 8 cores, 2026-12-20), read from its
+report and run folders. Every figure is from the schematic: transistors with
+junction areas and estimated wire loads. No figure is from an extracted
+layout or from the model yet. Everything not met is listed with its reason in
+`signoff/pending`.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_a_typical, main_b_typical, wake_a, wake_b | at most 30 us | not measured | every point | pending: runs stopped at 6 min |
-| only_a_typical, only_b_typical, only_a, only_b | 0 | not measured | every point | pending: runs stopped at 6 min |
-| disabled | 0 wakes | 0 | tt, ss_cold, ff_hot | met |
-| common_mode | 0 wakes | 0 (difference under 0.01 mV at 50 us) | tt, ss_cold, ff_hot | met |
-| trim_a | at most 3 mV | 9.09 mV, 3 of 30 samples outside | ss_cold, sample 26 | pending |
-| trim_b | at most 3 mV | 3.94 mV, 1 of 30 samples outside | ss_cold, sample 26 | pending |
-| resolve | at most 200 ns | 40.7 ns | ss_cold, vcm 0.45 V | met |
-| power | at most 40 nW | 20.6 nW (20.24 transistors, 0.36 library leakage) | tt | met |
+| main_a_typical, main_b_typical | at most 30 us | no crossing of 16 mV by the first decision 9.8 us into the burst, so no latency | tt | pending |
+| wake_a | at most 30 us | 24.5 us (crossing 4.5 us, decision 25 ns); no crossing at tt and ss_cold | ff_hot, 1.5 V | pending |
+| wake_b | at most 30 us | no crossing at any corner | 1.5 V | pending |
+| only_a_typical, only_b_typical, only_a, only_b | 0 | 0 | every point | met |
+| disabled | 0 wakes | 0 (101.3 to 101.4 mV applied) | tt, ss_cold, ff_hot | met |
+| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 581 mV | tt, ss_cold, ff_hot | met |
+| trim_a, trim_b | at most 3 mV | A: 8.06 mV at sample 5 in the 18 samples finished (9.09 mV at sample 26, 3 of 30 outside, in the run of 721a343, same trim netlists); B: 2.96 mV at sample 5 | ss_cold, 30 samples | pending |
+| resolve | at most 200 ns | 40.7 ns at 0.45 V (38.4 ns at 0 V), single-bench run | ss_cold | met |
+| power | at most 40 nW | 23.2 nW (22.9 transistors, 0.36 library leakage), single-bench run | tt | met |
 | logic_reset | 0 | 0 | Icarus | met |
-| overstress (project) | at most 1.95 V | 3.10 V | ss_cold, 915 MHz at 2 V peak, RXEN low | pending |
-| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.59 mV (13.0 mV at 0 V) | ss_cold, vcm 0.45 V | pending |
+| overstress (project) | at most 1.95 V | 1.90 V at ss_cold, 2.76 V at ff_hot (clamp work on the default step, see the design notes) | ss_cold, ff_hot | pending |
+| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +3.6 mV at 0.45 V common mode | ss_cold | pending |
+| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.59 mV (13.1 mV at 0 V) | ss_cold, 0.45 V | pending |
+| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.83 mV at ff_hot, single-bench run; 1.06 mV at tt | tt, ff_hot, 30 samples | pending |
+| reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start, 0.4 nV left (tt, single-bench run) | tt, ss_cold, ff_hot | met |
 | enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
-| trim_wake_a, trim_wake_b (project) | at most 3 mV | 9.08 mV and 3.94 mV | ss_cold, sample 26 | pending |
+| trim_wake_a, trim_wake_b (project) | at most 3 mV | A: 7.80 mV at sample 5; B: 2.97 mV (18 samples finished) | ss_cold, 30 samples | pending |
 | model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
 
-Other figures of the same run: the comparator decides in 38.4 ns at 0 V common mode
-(ss_cold), its code-8 threshold is +13.0 mV at 0 V and +3.6 mV at 0.45 V common mode,
-and it draws 576 fC per decision at ss_cold. The untrimmed offset at ss_cold has
-10.4 mV sigma over the 30 samples. The block bench counts no double toggle of the
-divider with 20 ns clock edges at any corner.
+The stretch rows wake_a_60mv and wake_b_60mv were still running when this was written. The comparator's
+own configuration (`signoff/comparator.toml`, kind analog) ends SIGNOFF OPEN:
+the comparator is not drawn yet, and its resolve row is met on the schematic.
 
-The receiver does not wake within the specification's time. At 100 mV peak
-the rectified difference grows by a few millivolts in 10 us at tt and by less
-than 0.1 mV at ss, 0 C, against a 16 mV threshold at code 8
-(`doc/design_notes.rst` has the three recorded rectifier attempts). The
-whole-circuit wake runs need 20 to 40 minutes of CPU each at the tolerance
-that the rectifier's pA currents need, so in CI each is stopped at 6 minutes
-and its rows stay pending. Everything that is not met, or not built yet, is
-listed with its reason in `signoff/pending`.
+Only a 433 MHz burst at ff_hot wakes the receiver in time so far. At
+100 mV peak the forward-biased rectifier reaches 11.5 mV of RECT_A minus
+RECT_B 8 us into a 433 MHz burst at tt (rectifier bench), and the comparator
+decides on the level held when its sampling switch opens, which is lower
+still. The well
+bias holds the wells at only 0.25 V within its 3 nW when a burst follows
+RXEN, and `doc/design_notes.rst` has every attempt on the rectifier with its
+figures.
 
 ## Commands
 
@@ -98,21 +105,27 @@ and awk from Debian.
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit 721a343, with up to eight runs side
-by side on 8 cores, one thread each.
+Wall time of each finished run in the sign-off run of commit 85bae02, with
+eight runs side by side on 8 cores, one thread each. Every run was bounded by
+simulated time, not by a time limit.
 
-| bench | runs | minutes per run |
-|---|---|---|
-| wake_a, wake_b | 10 | 6, cut at the limit |
-| disabled | 3 | about 25 |
-| common_mode | 3 | about 25 to 30 |
-| trim | 30 | 2 to 3 |
-| overstress | 2 | about 45 |
-| resolve | 2 | about 2 |
-| power, blocks, logic | 5 | under 2 |
+| configuration | bench | runs finished | minutes per run | minutes in all |
+|---|---|---|---|---|
+| olowur | trim | 24 | 6 to 11 | 192 |
+| olowur | common_mode | 3 | 54 to 56 | 164 |
+| olowur | disabled | 3 | 35 to 40 | 111 |
+| olowur | wake_b | 4 | 23 to 25 | 98 |
+| olowur | wake_a | 4 | 12 to 22 | 58 |
+| comparator | resolve | 2 | 5 | 10 |
 
-The whole `.ci/run` took 78 minutes (the spec check 4,533 s), well beyond the 30
-minutes that CI aims at. The RF benches (overstress, disabled, common_mode) cost most
-of it. Run alone, a
-wake A run needs over 20 minutes and a wake B run about 40 (1 us trials of each at
-tt, scaled).
+When this README was written the run had gone for 87 minutes, and the
+runs above had used 634 CPU-minutes. The common-mode runs, the rest of the
+trim samples, the 60 mV stretch runs, overstress, resolve and the short
+project benches were still going or queued, so the whole run will take
+well over the 30 minutes that CI aims at, and its CPU time is already far
+beyond the 200 CPU-minutes that a 2-core machine could finish within CI's
+limit. Both are unmet figures of the plan's budget (pending row cpu_budget).
+The 915 MHz wake runs and the common-mode runs cost most: the whole circuit
+takes about 110 s of CPU for each microsecond of 433 MHz and twice that at
+915 MHz with eight runs side by side, because the logic and DAC devices,
+about three quarters of its transistors, are evaluated at every RF step.
