@@ -52,8 +52,8 @@ layout or from the model yet. Everything not met is listed with its reason in
 | threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +3.6 mV at 0.45 V common mode | ss_cold | pending |
 | dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.59 mV (13.1 mV at 0 V) | ss_cold, 0.45 V | pending |
 | rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.83 mV at ff_hot, single-bench run; 1.06 mV at tt | tt, ff_hot, 30 samples | pending |
-| reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start, 0.4 nV left (tt, single-bench run) | tt, ss_cold, ff_hot | met |
-| enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
+| reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start, 0.4 nV left (single-bench run) | tt; ss_cold and ff_hot not yet read | met at tt |
+| enable_sequences (project) | 0 | 0 (single-bench run) | tt; ss_cold and ff_hot not yet read | met at tt |
 | trim_wake_a, trim_wake_b (project) | at most 3 mV | A: 7.80 mV at sample 5; B: 2.97 mV (18 samples finished) | ss_cold, 30 samples | pending |
 | model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
 
