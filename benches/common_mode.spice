@@ -1,8 +1,9 @@
 OLOWUR common-mode bench: equal 433 MHz tones on both rectifier inputs, codes at 8
 .include receiver.spice
 
-* the step comes from a breakpoint grid of three points per rf period, with truncation-error
-* control off
+* the step comes from a breakpoint grid of two points per rf period, with truncation-error
+* control off. it reads the rectified current about 22% low, which the row, a count of
+* wakes from two paths driven alike, does not depend on; the levels it prints are low by as much
 .options gmin=1e-15 reltol=1e-5 trtol=1e4
 
 * rxen rises 1 us into a high half; 10 us of settling, then the decisions at 20, 30, 40 and 50 us
@@ -15,7 +16,7 @@ vrfa srca 0 dc 0 ac 1 sin(0 {amp} {fin} {tburst})
 rsrca srca tank_a 50
 vrfb srcb 0 dc 0 sin(0 {amp} {fin} {tburst})
 rsrcb srcb tank_b 50
-vgrid grid 0 pwl(0 0 {1/fin/3} 1 {2/fin/3} 0) td={tburst} r=0
+vgrid grid 0 pwl(0 0 {1/fin/2} 1 {2/fin/2} 0) td={tburst} r=0
 rgrid grid 0 1k
 cdec dec 0 5f
 cdphase dphase 0 5f

@@ -2,9 +2,9 @@ OLOWUR disabled bench: a 433 MHz burst for three periods with RXEN low
 .include receiver.spice
 .include dual_tank.spice
 
-* the step comes from a breakpoint grid of three points per rf period, with truncation-error
+* the step comes from a breakpoint grid of two points per rf period, with truncation-error
 * control off. the shunts hold every rectifier node while RXEN is low, so the rectified
-* level does not matter here and reltol 1e-5 serves
+* level does not matter here, and this grid, 22% low on it, serves
 .options gmin=1e-15 reltol=1e-5 trtol=1e4
 
 * rxen stays low for the whole run
@@ -16,7 +16,7 @@ OLOWUR disabled bench: a 433 MHz burst for three periods with RXEN low
 vrf antenna tank_b dc 0 ac 1 sin(0 {amp} {fin} {tburst})
 rsrc antenna tank_a 50
 xtank tank_a tank_b 0 dual_tank
-vgrid grid 0 pwl(0 0 {1/fin/3} 1 {2/fin/3} 0) td={tburst} r=0
+vgrid grid 0 pwl(0 0 {1/fin/2} 1 {2/fin/2} 0) td={tburst} r=0
 rgrid grid 0 1k
 cdec dec 0 5f
 cdphase dphase 0 5f

@@ -382,9 +382,15 @@ Truncation-error control set the RF step
         - -1.3%
         - 32 s
 
-   The wake, common-mode and disabled benches use the grid of three at
-   reltol = 1e-5, 1.3% below the reference for 58% of the CPU of the grid of
-   five at 1e-6, which they used first (see the entry on the CI budget).
+   The wake benches use the grid of three at reltol = 1e-5, 1.3% below the
+   reference for 58% of the CPU of the grid of five at 1e-6, which they used
+   first (see the entry on the CI budget). A grid of two at reltol = 1e-5
+   read 0.927 mV, 22% low, for 23 s. The disabled and common-mode benches
+   use it, because their rows count wakes, the disabled bench's shunts hold
+   every rectifier node, and the common-mode bench drives two identical
+   paths alike. The rectified levels that the common-mode bench prints are
+   low by as much, so the highest output there is read from the run of
+   commit 85bae02 on the grid of three (581 mV at ff_hot).
    Raising vntol to 1e-4 left the grid-of-five figure unchanged to five
    digits, and a looser abstol (1e-10) read 13% low. The rectifier bench,
    which no row reads, keeps its own step of 1/15 of the period with trtol
