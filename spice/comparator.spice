@@ -20,11 +20,13 @@ xtail common tail_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.
 * the gates float while the common source jumps by about 1 V, so a linear
 * load to vss keeps them from being pulled up with it and holds the
 * difference against the regeneration kick. mim, because a mos gate at
-* 0 to 0.45 V is depleted and nonlinear.
-xhold_a1 INA VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xhold_b1 INB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xhold_b2 INB VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-xhold_a2 INA VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* 0 to 0.45 V is depleted and nonlinear. about 50 fF per input keeps the
+* kick within a few uV, and every femtofarad more is charge the rectifier
+* must deliver before the first decision.
+xhold_a1 INA VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xhold_b1 INB VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xhold_b2 INB VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
+xhold_a2 INA VSS sky130_fd_pr__cap_mim_m3_1 w=3.5 l=3.5
 
 * input pair, 16 um2 per input for 4 mV sigma, 2x2 common centroid
 xinput_a1 drain_a INA common VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
