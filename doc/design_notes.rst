@@ -151,6 +151,103 @@ Forward body bias limited by the well's junction current
    decides on the held level, which stays far below the difference printed
    at 8 us.
 
+Hold capacitance slowed the held level
+   The held level is what the comparator decides on, so the attempts below
+   keep the sampling switch closed for the first 8 us of the burst and read
+   INA minus INB just before the first rising edge (433 MHz, 105 mV peak at
+   TANK_A, tt, 1.8 V, the real mux and comparator, reltol = 1e-5 on a grid
+   of three points per RF period, one-off decks outside the repository, each
+   about 600 s of CPU). With 204 fF of hold capacitance per input the design
+   reached 4.5 mV. Cutting the hold to 51 fF per input gave 7.8 mV, and
+   removing it gave the same, so the stack itself now sets the speed. The
+   resolve bench with 51 fF reads at most 0.005 mV of differential kick per
+   decision at tt and ss, 0 C, and 44 ns at ss, 0 C with 0.45 V common mode.
+   The comparator now has 51 fF per input.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change from the design (W = 30 um, L = 0.5 um, 430 fF)
+        - Hold per input
+        - Well
+        - Held at 8 us
+        - At 18 us
+      * - none
+        - 204 fF
+        - bias block, 0.248 V
+        - 4.5 mV
+        - 8.2 mV
+      * - none
+        - 51 fF
+        - bias block, 0.248 V
+        - 7.8 mV
+        - 12.0 mV
+      * - none
+        - none
+        - bias block, 0.248 V
+        - 7.8 mV
+        - 10.2 mV
+      * - W = 90 um, 1.3 pF coupling, bias source three times wider
+        - 204 fF
+        - bias block, 0.249 V
+        - 5.3 mV
+        - 9.4 mV
+      * - none
+        - 51 fF
+        - 0.30 V, ideal source
+        - 11.1 mV
+        - 18.5 mV
+      * - none
+        - 51 fF
+        - 0.35 V, ideal source
+        - 14.8 mV
+        - 22.5 mV
+      * - none
+        - 51 fF
+        - 0.40 V, ideal source
+        - 16.7 mV
+        - 24.3 mV
+      * - W = 15 um, 215 fF coupling
+        - 51 fF
+        - 0.35 V, ideal source
+        - 13.0 mV
+        - 20.3 mV
+      * - L = 0.35 um
+        - 51 fF
+        - 0.30 V, ideal source
+        - 12.0 mV
+        - 19.7 mV
+      * - L = 0.7 um
+        - 51 fF
+        - 0.30 V, ideal source
+        - 9.4 mV
+        - 16.0 mV
+      * - 600 fF coupling
+        - 51 fF
+        - 0.30 V, ideal source
+        - 11.7 mV
+        - 19.0 mV
+      * - L = 0.25 um
+        - 51 fF
+        - 0.30 V, ideal source
+        - 9.1 mV
+        - 15.2 mV
+      * - L = 0.35 um, 600 fF coupling
+        - 51 fF
+        - 0.30 V, ideal source
+        - 12.3 mV
+        - 19.9 mV
+
+   A 16 mV held level at 8 us needs the wells near 0.40 V at tt. The
+   junction current that the bias must then supply is several tens of nA
+   for each rectifier with the stack's nodes at VSS, far beyond the 40 nW of
+   the whole macro, and it grows with width as fast as the rectified current
+   does. The bias source is now five times wider (about 8 nA at tt, 1.8 V),
+   which holds the wells at 0.30 V with RXEN low and 0.39 V after a long
+   idle, and costs about 10 nW more at tt (power bench at tt on commit
+   51c11aa, 33.0 nW). The diodes are now L = 0.35 um with 600 fF of coupling
+   per stage, the best row of the table.
+
 Tolerance of the biased rectifier
    A 2 us burst on the design (433 MHz, 100 mV peak, tt, one-off copy of
    the rectifier bench with the bias block) gave these values of RECT_A

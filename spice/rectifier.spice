@@ -37,19 +37,18 @@ ccl2 cl2 VSS 0.5f
 .subckt rectifier_stage IN INN low high rxenb WELL VDD VSS
 
 * coupling, bottom plate on the driven side
-* 430 fF, about four times the p node, so most of the swing reaches the diodes
-xcp p IN sky130_fd_pr__cap_mim_m3_1 w=14.7 l=14.7
+* 600 fF, about five times the p node, so most of the swing reaches the diodes
+xcp p IN sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
 * bottom-plate estimate
-cbp IN VSS 9f
+cbp IN VSS 12f
 * the n input is VSS, so the smallest unit serves
 xcn n INN sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * p side diodes, body on the forward-biased well
-* w=30 with 430 fF coupling gives the stack about three times the output capacitance of
-* the hold capacitors, mux and wiring behind it; l=0.5 gives twice the zero-bias current
-* of l=0.15 and beat l=1 with the well biased
-xd1 low low p WELL sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xd2 p p high WELL sky130_fd_pr__nfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
+* w=30 makes the hold capacitors, mux and wiring a small part of the stack's load.
+* with the well biased, l=0.35 gave the most rectified current of 0.25 to 0.7 um
+xd1 low low p WELL sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xd2 p p high WELL sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 ad=8.7 as=8.7 pd=60.58 ps=60.58
 * n side carries no signal with VSS on its input, so it is kept minimum
 xd3 low low n WELL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xd4 n n high WELL sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
