@@ -7,12 +7,12 @@ own tank and 4-stage rectifier, and one comparator weighs the two rectified
 outputs against each other, so energy in both bands wakes nothing.
 
 The rectifier diodes are diode-connected nfet_01v8_lvt (W = 30 um,
-L = 0.5 um on the driven side) with 430 fF MIM coupling. All diodes of one
+L = 0.35 um on the driven side) with 600 fF MIM coupling. All diodes of one
 rectifier share an isolated p-well, which a junction-referenced bias holds
-above VSS whenever the supply is up (0.25 V at tt with RXEN just raised, up
-to 0.33 V after a long idle), so that forward body bias lowers their
+above VSS whenever the supply is up (0.30 V at tt with RXEN just raised, up
+to 0.39 V after a long idle), so that forward body bias lowers their
 threshold. The bias is an off lvt pfet whose leakage the wells' own
-junctions take, so it needs no start-up and draws 3 nW at tt. A wide
+junctions take, so it needs no start-up and draws about 15 nW at tt. A wide
 standard-vt diode each way on each tank node holds the largest inputs below
 1 V peak.
 

@@ -248,6 +248,22 @@ Hold capacitance slowed the held level
    51c11aa, 33.0 nW). The diodes are now L = 0.35 um with 600 fF of coupling
    per stage, the best row of the table.
 
+   In the whole circuit at tt (wake_a bench, 433 MHz, 1.8 V, commit 4117485,
+   single-bench run) the difference still misses 16 mV within a period:
+   RECT_A minus RECT_B is 7.7 mV 9.8 us into the burst, just before the B
+   test's decision. Two one-off copies of that run, let go on to the first A
+   decision 19.8 us into the burst, both set WAKE_A there, with 13.8 mV of
+   difference (CK high for the usual 5 us) and 13.8 mV (CK high for 1 us).
+   The length of the hold phase therefore costs nothing. When the sampling
+   switch opens, the rectifier outputs lose 6 mV to its channel charge, and
+   RECT_A, which carries 26 mV of RF ripple once the hold side is cut off,
+   sits about 10 mV lower than RECT_B on average until the switch closes
+   again. The comparator decides on the held side, which keeps the
+   difference, but the crossing that the wake bench reads on the rectifier
+   outputs comes later than the held one. The receiver wakes at tt, but its
+   worst-phase latency, the crossing plus one A period of 20 us, is about
+   40 us against 30 us.
+
 Tolerance of the biased rectifier
    A 2 us burst on the design (433 MHz, 100 mV peak, tt, one-off copy of
    the rectifier bench with the bias block) gave these values of RECT_A
@@ -712,32 +728,59 @@ Crossed corners
 corners/crossed.toml crosses the transistor corner with the opposite supply,
 temperature and passives: ss_hot (ss, 1.95 V, 70 C, resistors and capacitors
 low), ff_cold (ff, 1.5 V, 0 C, high), sf_cold and fs_cold (1.5 V, 0 C, high).
-``make crossed`` runs each block's shortest bench at each of them. Only
-ss_hot has been run so far (``signoff sim corners/crossed.toml BENCH --corner
-ss_hot`` on commit ff17f33), and its resolve run only at 0 V common mode. The
-other three corners and the rest of resolve were stopped unrun, to keep the
-machine for the sign-off run.
+``make crossed`` ran each block's shortest bench once at each of them on
+commit 4117485, outside CI, with no mismatch. The resolve bench ran at 0,
+0.2 and 0.45 V common mode.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
      - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_cold
    * - power
-     - 31.9 nW (limit 40 nW at tt)
+     - 56.7 nW
+     - 27.5 nW
+     - 11.3 nW
+     - 101 nW
    * - blocks
+     - no false wake, no double toggle
+     - no false wake, no double toggle
+     - no false wake, no double toggle
      - no false wake, no double toggle
    * - reenable
      - WAKE_A set at the start, no wake after RXEN returns
-   * - rectifier_idle
-     - both outputs 195 mV, wells 0.229 V, no mismatch run
-   * - resolve, 0 V common mode
-     - decision in 21.6 ns, code-8 threshold +24.3 mV
+     - as ss_hot
+     - as ss_hot
+     - as ss_hot
+   * - rectifier_idle, wells and outputs at rest
+     - 0.297 V, 260 mV
+     - 0.475 V, 225 mV
+     - 0.184 V, 14 mV
+     - 0.515 V, 375 mV
+   * - resolve, slowest decision
+     - 24.8 ns
+     - 30.7 ns
+     - 44.2 ns
+     - 31.9 ns
+   * - resolve, code-8 A threshold at 0, 0.2 and 0.45 V
+     - 20.0, 14.5, 9.3 mV
+     - 13.9, 9.3, 5.5 mV
+     - 11.4, 6.6, 3.2 mV
+     - 15.1, 10.3, 6.4 mV
 
-The code-8 threshold at ss_hot lies outside the 12.8 to 19.2 mV band of the
-threshold rows, above it where the locked corners fall below it at 0.45 V, so
-the single-stack comparator's threshold spreads with process and temperature
-as well as with common mode. It stands with the pending threshold rows.
+No block stopped working at a crossed corner, and the outputs at rest stay
+inside the comparator's 0 to 0.45 V. Two figures fail there. The code-8
+threshold leaves the 12.8 to 19.2 mV band of the threshold rows at every
+crossed corner, as it does at the locked corners, so the single-stack
+comparator's threshold spreads with process and temperature as well as with
+common mode; it stands with the pending threshold rows. The supply power,
+whose limit applies at tt, reaches 101 nW at fs_cold and 57 nW at ss_hot,
+because the off-pfet well bias and the junctions it feeds spread with process
+and temperature; the bias needs a current that does not spread (pending row
+rectifier_idle_offset has the same cause).
 
 Comparator
 ----------

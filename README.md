@@ -6,7 +6,7 @@ junction on VSS, and the antenna drives their two outer nodes. A burst appears
 across the tank that resonates, and each tank node feeds its own 4-stage
 full-bridge rectifier of diode-connected nfet_01v8_lvt. Every diode of a
 rectifier sits in one isolated p-well, and a junction-referenced bias holds
-both wells about 0.25 V above VSS, so that forward body bias speeds the
+both wells about 0.3 V above VSS, so that forward body bias speeds the
 diodes. A wide diode each way on each tank node clamps the largest inputs.
 One clocked StrongARM comparator weighs rectifier A against rectifier B, so
 energy that reaches both tanks is common mode. The comparator alternates an A
