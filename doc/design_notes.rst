@@ -259,8 +259,9 @@ Hold capacitance slowed the held level
    RECT_A, which carries 26 mV of RF ripple once the hold side is cut off,
    sits about 10 mV lower than RECT_B on average until the switch closes
    again. The comparator decides on the held side, which keeps the
-   difference, but the crossing that the wake bench reads on the rectifier
-   outputs comes later than the held one. The receiver wakes at tt, but its
+   difference, while the wake bench reads its crossing on the rectifier
+   outputs, which show the held difference only in the low half. The
+   receiver wakes at tt, but its
    worst-phase latency, the crossing plus one A period of 20 us, is about
    40 us against 30 us.
 
