@@ -641,6 +641,33 @@ Overstress beyond 1.95 V
    first. These pairs were found by one-off runs of the first 2 to 4 us of
    the ff_hot cases at 433 MHz that print each pair.
 
+   Later runs showed that neither fix is enough. On commit 51c11aa the bench
+   read 2.738 V at ff_hot and 1.926 V at ss_cold (24.6 and 26.2 minutes of
+   CPU), the RXEN-low shunt figure at ss_cold having risen from 1.90 V with
+   the hold and bias changes. At ff_hot the supply equals the 1.95 V limit,
+   so any node that dips below VSS next to an n-well, a deep n-well or a
+   gate on VDD fails the row. One-off runs of the comparator and mux alone
+   at ff_hot, with both inputs held by DC sources, put the drains at
+   -0.74 V at 0.45 V held and -0.66 V at 1.1 V held, so the drain kick does
+   not come from the high RECT level. The input pair draws its channel
+   charge from its floating drains as the common source jumps by about
+   1.2 V within 0.5 ns, and the drain reset nfets' junction only clamps it
+   (-1.22 V without them). A tail-gate pulldown of W = 0.42, L = 8 um cut
+   the dip to -0.022 V, which still fails at ff_hot, and slowed resolve at
+   ss_cold, 0.45 V, from 44.3 to 72.1 ns, so it was not taken. With RXEN
+   low, a shunt-gate inverter of W = 1 um each with 50 fF on its output,
+   which holds the gate at VDD, raised the shunt figure from 2.37 to 2.52 V
+   (433 MHz, 2 V case alone, 3 us), because the riding gate had followed the
+   shunted nodes part of the way. An output clamp cannot help within the
+   rectifier's current either. At 1 V peak the rectifier delivers 1.40 uA
+   into 0.45 V and 0.71 uA into 0.6 V at ff_hot, while at 0.40 V a clamp
+   must stay below about 1 pA. The present three-diode clamp already draws
+   13.5 pA at 0.40 V at ff_hot, and the best candidate swept, one
+   pfet_01v8_hvt diode of W = 0.42, L = 4 um, draws 0.92 pA there but only
+   55 nA at 1.0 V. The row needs every node that the RF reaches to stay at
+   or above VSS with RXEN high and low, which is a change to the disabled
+   rectifier and to the comparator's tail timing.
+
 Input clamp
 -----------
 
