@@ -29,7 +29,7 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off run of commit 85bae02 (`bash .ci/run`
+The figures below come from the sign-off run of commit 1cc462d (`bash .ci/run`
 in a clean clone with an empty HOME, 8 cores, 2026-12-20), read from its
 report and run folders. Every figure is from the schematic: transistors with
 junction areas and estimated wire loads. No figure is from an extracted
@@ -38,37 +38,46 @@ layout or from the model yet. Everything not met is listed with its reason in
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_a_typical, main_b_typical | at most 30 us | no crossing of 16 mV by the first decision 9.8 us into the burst, so no latency | tt | pending |
-| wake_a | at most 30 us | 24.5 us (crossing 4.5 us, decision 25 ns); no crossing at tt and ss_cold | ff_hot, 1.5 V | pending |
-| wake_b | at most 30 us | no crossing at any corner | 1.5 V | pending |
+| main_a_typical, main_b_typical | at most 30 us | no crossing of 16 mV within the first period of the burst (RECT_A minus RECT_B 7.7 mV 9.8 us into a 433 MHz burst), so no latency | tt | pending |
+| wake_a | at most 30 us | 24.0 us (crossing 4.0 us, decision 27 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
+| wake_b | at most 30 us | 24.8 us (crossing 4.8 us, decision 28 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
 | only_a_typical, only_b_typical, only_a, only_b | 0 | 0 | every point | met |
-| disabled | 0 wakes | 0 (101.3 to 101.4 mV applied) | tt, ss_cold, ff_hot | met |
-| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 581 mV | tt, ss_cold, ff_hot | met |
-| trim_a, trim_b | at most 3 mV | A: 8.06 mV at sample 5 in the 18 samples finished (9.09 mV at sample 26, 3 of 30 outside, in the run of 721a343, same trim netlists); B: 2.96 mV at sample 5 | ss_cold, 30 samples | pending |
-| resolve | at most 200 ns | 40.7 ns at 0.45 V (38.4 ns at 0 V), single-bench run | ss_cold | met |
-| power | at most 40 nW | 23.2 nW (22.9 transistors, 0.36 library leakage), single-bench run | tt | met |
+| disabled | 0 wakes | 0 (100.0 mV applied) | tt, ss_cold, ff_hot | met |
+| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 743 mV | tt, ss_cold, ff_hot | met |
+| trim_b | at most 3 mV | 1.22 mV (sample 22) | ss_cold, 30 samples | met |
+| trim_a | at most 3 mV | 5.40 mV at sample 26; 3 of 30 samples outside | ss_cold, 30 samples | pending |
+| resolve | at most 200 ns | 44.3 ns at 0.45 V (38.5 ns at 0 V) | ss_cold | met |
+| power | at most 40 nW | 33.0 nW (32.7 transistors, 0.36 library leakage) | tt | met |
 | logic_reset | 0 | 0 | Icarus | met |
-| overstress (project) | at most 1.95 V | 1.90 V at ss_cold, 2.76 V at ff_hot (clamp work on the default step, see the design notes) | ss_cold, ff_hot | pending |
-| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +3.6 mV at 0.45 V common mode | ss_cold | pending |
-| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.59 mV (13.1 mV at 0 V) | ss_cold, 0.45 V | pending |
-| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.83 mV at ff_hot, single-bench run; 1.06 mV at tt | tt, ff_hot, 30 samples | pending |
-| reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start, 0.4 nV left (single-bench run) | tt; ss_cold and ff_hot not yet read | met at tt |
-| enable_sequences (project) | 0 | 0 (single-bench run) | tt; ss_cold and ff_hot not yet read | met at tt |
-| trim_wake_a, trim_wake_b (project) | at most 3 mV | A: 7.80 mV at sample 5; B: 2.97 mV (18 samples finished) | ss_cold, 30 samples | pending |
+| overstress (project) | at most 1.95 V | 1.9501 V at ss_cold, 2.743 V at ff_hot | ss_cold, ff_hot | pending |
+| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +3.97 mV at 0.45 V common mode (+12.7 mV at 0 V) | ss_cold | pending |
+| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.97 mV | ss_cold, 0.45 V | pending |
+| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.95 mV at ff_hot; 1.28 mV at tt | tt, ff_hot, 30 samples | pending |
+| reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start | tt, ss_cold, ff_hot | met |
+| enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
+| trim_wake_b (project) | at most 3 mV | 1.24 mV | ss_cold, 30 samples | met |
+| trim_wake_a (project) | at most 3 mV | 5.39 mV at sample 26; 3 of 30 outside | ss_cold, 30 samples | pending |
 | model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
 
-The stretch rows wake_a_60mv and wake_b_60mv were still running when this was written. The comparator's
-own configuration (`signoff/comparator.toml`, kind analog) ends SIGNOFF OPEN:
-the comparator is not drawn yet, and its resolve row is met on the schematic.
+The stretch rows wake_a_60mv and wake_b_60mv print no latency, because at tt a
+60 mV burst does not cross 16 mV within the first period. The comparator's own
+configuration (`signoff/comparator.toml`, kind analog) ends SIGNOFF OPEN: the
+comparator is not drawn yet, and its resolve row is met on the schematic.
 
-Only a 433 MHz burst at ff_hot wakes the receiver in time so far. At
-100 mV peak the forward-biased rectifier reaches 11.5 mV of RECT_A minus
-RECT_B 8 us into a 433 MHz burst at tt (rectifier bench), and the comparator
-decides on the level held when its sampling switch opens, which is lower
-still. The well
-bias holds the wells at only 0.25 V within its 3 nW when a burst follows
-RXEN, and `doc/design_notes.rst` has every attempt on the rectifier with its
-figures.
+The run ended SIGNOFF FAIL for one reason: trim_b and trim_wake_b, still on
+the pending list when it started, were met at every sample, and the
+sign-off fails a pending row under which nothing fails. They were taken off
+the list after the run. No other row failed that was not on the list.
+
+Both bands now wake in time at ff, 70 C, 1.5 V. At tt the receiver wakes,
+but later than the specification allows. The comparator decides on the
+level held when its sampling switch opens, and at tt that level reaches
+13.8 mV of the 16 mV threshold 19.8 us into a 433 MHz burst, where a one-off
+run of the wake bench set WAKE_A at the first A decision. The worst clock
+phase then takes about 40 us. A 16 mV held level within 8 us needs the
+wells near 0.40 V, and the junction current at that bias is far beyond the
+40 nW limit. `doc/design_notes.rst` has every attempt on the rectifier with
+its figures.
 
 ## Commands
 
@@ -105,27 +114,31 @@ and awk from Debian.
 
 ## CPU time
 
-Wall time of each finished run in the sign-off run of commit 85bae02, with
-eight runs side by side on 8 cores, one thread each. Every run was bounded by
-simulated time, not by a time limit.
+Wall time of each run in the sign-off run of commit 1cc462d, with eight runs
+side by side on 8 cores, one thread each. Every run was bounded by simulated
+time, not by a time limit. The whole `.ci/run` took 92 minutes.
 
-| configuration | bench | runs finished | minutes per run | minutes in all |
+| configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 24 | 6 to 11 | 192 |
-| olowur | common_mode | 3 | 54 to 56 | 164 |
-| olowur | disabled | 3 | 35 to 40 | 111 |
-| olowur | wake_b | 4 | 23 to 25 | 98 |
-| olowur | wake_a | 4 | 12 to 22 | 58 |
-| comparator | resolve | 2 | 5 | 10 |
+| olowur | trim | 30 | 5 to 8 | 177 |
+| olowur | wake_b | 5 | 19 to 47 | 141 |
+| olowur | common_mode | 3 | 28 to 31 | 91 |
+| olowur | wake_a | 5 | 9 to 23 | 69 |
+| olowur | disabled | 3 | 19 to 23 | 66 |
+| olowur | overstress | 2 | 22 | 44 |
+| olowur | resolve | 9 | 4 to 5 | 38 |
+| comparator | resolve | 2 | 4 to 5 | 9 |
+| olowur | blocks | 3 | 2 to 3 | 8 |
+| olowur | rectifier_idle | 60 | under 1 | 7 |
+| olowur | reenable, power | 4 | under 1 | 2 |
+| | | | total | 651 |
 
-When this README was written the run had gone for 87 minutes, and the
-runs above had used 634 CPU-minutes. The common-mode runs, the rest of the
-trim samples, the 60 mV stretch runs, overstress, resolve and the short
-project benches were still going or queued, so the whole run will take
-well over the 30 minutes that CI aims at, and its CPU time is already far
-beyond the 200 CPU-minutes that a 2-core machine could finish within CI's
-limit. Both are unmet figures of the plan's budget (pending row cpu_budget).
-The 915 MHz wake runs and the common-mode runs cost most: the whole circuit
-takes about 110 s of CPU for each microsecond of 433 MHz and twice that at
-915 MHz with eight runs side by side, because the logic and DAC devices,
-about three quarters of its transistors, are evaluated at every RF step.
+The run takes three times the 30 minutes that CI aims at, and its 651
+CPU-minutes are more than three times the 200 CPU-minutes that a 2-core
+machine could finish within CI's limit. Both are unmet figures of the plan's
+budget (pending row cpu_budget). The whole-circuit RF runs cost most: the
+whole circuit takes about 110 s of CPU for each microsecond of 433 MHz and
+twice that at 915 MHz with eight runs side by side, because the logic and
+DAC devices, about three quarters of its transistors, are evaluated at every
+RF step. The 915 MHz run at ff_hot, whose difference crosses the threshold,
+runs on to the second B decision and takes 47 minutes.
