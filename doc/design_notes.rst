@@ -359,8 +359,12 @@ Whole-circuit RF runs exceed the CI budget
    crossed and went on to the wake, and 44 minutes for wake B at ss_cold.
    The 915 MHz runs that cross would have taken about 90 minutes, and the
    whole run about two hours, against CI's limit of 120 minutes. The benches
-   moved to the grid of three at reltol = 1e-5. The CPU table in the README
-   has the run that followed.
+   moved to the grid of three at reltol = 1e-5, and the disabled and
+   common-mode benches later to a grid of two. The sign-off run of commit
+   1cc462d took 92 minutes and 651 CPU-minutes in all. Its longest run was
+   wake B at ff_hot, 1.5 V, which now crosses and goes on to the wake
+   (47 minutes), and the 30 trim samples took 177 CPU-minutes (README, CPU
+   time).
 
 Common-mode levels at reltol = 1e-4 were not true
    The first common-mode bench ran at reltol = 1e-4 and relied on the
