@@ -116,7 +116,7 @@ TEST is high.
 Results
 -------
 
-Figures from the sign-off run of commit 85bae02 (``bash .ci/run`` in a clean
+Figures from the sign-off run of commit 1cc462d (``bash .ci/run`` in a clean
 clone). All are from the schematic.
 
 .. list-table::
@@ -126,12 +126,12 @@ clone). All are from the schematic.
      - Value
      - Condition
    * - Wake latency, 100 mV peak, worst clock phase
-     - 24.5 us at 433 MHz (crossing 4.5 us); 915 MHz does not cross 16 mV
-       in time
+     - 24.0 us at 433 MHz (crossing 4.0 us), 24.8 us at 915 MHz (crossing
+       4.8 us)
      - ff, 1.5 V, 70 C, 100 kHz, codes at 8
    * - Wake latency, 100 mV peak
-     - not met: no crossing of 16 mV by the first decision 9.8 us into the
-       burst, either band
+     - not met: no crossing of 16 mV within the first period of the burst,
+       either band
      - tt at 1.5 and 1.8 V, and ss, 1.5 V, 0 C
    * - Wrong wake during a burst
      - none
@@ -140,31 +140,37 @@ clone). All are from the schematic.
      - none
      - every corner
    * - Wakes with equal 100 mV peak 433 MHz tones on both inputs
-     - none over four decisions after 10 us (rectifier outputs up to 581 mV)
+     - none over four decisions after 10 us (rectifier outputs up to 743 mV)
      - every corner, codes at 8
    * - Wakes after RXEN low for one period, from WAKE_A set and A 100 mV
        above B
      - none over four decisions
      - every corner
    * - Supply power
-     - 23.2 nW (single-bench run) (limit 40 nW)
+     - 33.0 nW (limit 40 nW)
      - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
    * - Comparator decision, 1 mV beyond threshold, code 31
-     - 40.7 ns at 0.45 V, 38.4 ns at 0 V common mode (single-bench run) (limit 200 ns)
+     - 44.3 ns at 0.45 V, 38.5 ns at 0 V common mode (limit 200 ns)
      - ss, 1.5 V, 0 C
    * - Code-8 threshold of the A test
-     - +13.1 mV at 0 V, +3.6 mV at 0.45 V common mode
+     - +12.7 mV at 0 V, +3.97 mV at 0.45 V common mode
      - ss, 1.5 V, 0 C
    * - Trimmed threshold error
-     - within 3 mV at 17 of the 18 samples finished (A, worst 8.06 mV) and 18 of 18 (B, worst 2.96 mV)
+     - B within 3 mV at all 30 samples (worst 1.22 mV); A within 3 mV at 27
+       of 30 (worst 5.40 mV)
      - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
+   * - Untrimmed offset of the A test
+     - 8.7 mV sigma, -11.3 to +21.4 mV
+     - ss, 1.5 V, 0 C, 30 samples
    * - Idle RECT_A minus RECT_B over mismatch
-     - 1.06 mV sigma at tt, 1.83 mV at ff, 1.95 V, 70 C (single-bench runs)
+     - 1.28 mV sigma at tt, 1.95 mV at ff, 1.95 V, 70 C
      - 30 samples
    * - Largest voltage across a device at the largest inputs
-     - 1.90 V at ss, 2.76 V at ff (clamp runs on the default step) (limit 1.95 V)
+     - 1.9501 V at ss, 2.743 V at ff (limit 1.95 V)
      - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
 
-The wake latency is the specification's main figure and is met only for
-433 MHz at the fast corner. At tt the rectified difference reaches about 11.5 mV of the
-16 mV threshold 8 us into the burst.
+The wake latency is the specification's main figure and is met at the fast
+corner alone. At tt a one-off run of the wake bench set WAKE_A at the
+first A decision, 19.8 us into a 433 MHz burst, with RECT_A minus RECT_B at
+13.8 mV over the 0.2 us before it, so the receiver wakes, but the worst
+clock phase takes about 40 us.

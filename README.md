@@ -71,10 +71,10 @@ the list after the run. No other row failed that was not on the list.
 
 Both bands now wake in time at ff, 70 C, 1.5 V. At tt the receiver wakes,
 but later than the specification allows. The comparator decides on the
-level held when its sampling switch opens, and at tt that level reaches
-13.8 mV of the 16 mV threshold 19.8 us into a 433 MHz burst, where a one-off
-run of the wake bench set WAKE_A at the first A decision. The worst clock
-phase then takes about 40 us. A 16 mV held level within 8 us needs the
+level held when its sampling switch opens. At tt a one-off run of the wake
+bench set WAKE_A at the first A decision, 19.8 us into a 433 MHz burst, with
+RECT_A minus RECT_B at 13.8 mV over the 0.2 us before it, so the worst clock
+phase takes about 40 us. A 16 mV held level within 8 us needs the
 wells near 0.40 V, and the junction current at that bias is far beyond the
 40 nW limit. `doc/design_notes.rst` has every attempt on the rectifier with
 its figures.
