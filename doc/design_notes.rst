@@ -156,8 +156,9 @@ Hold capacitance slowed the held level
    keep the sampling switch closed for the first 8 us of the burst and read
    INA minus INB just before the first rising edge (433 MHz, 105 mV peak at
    TANK_A, tt, 1.8 V, the real mux and comparator, reltol = 1e-5 on a grid
-   of three points per RF period, one-off decks outside the repository, each
-   about 600 s of CPU). With 204 fF of hold capacitance per input the design
+   of three points per RF period, one-off decks outside the repository on the
+   netlists of commit a51fc25 with each row's change, each about 600 s of
+   CPU). With 204 fF of hold capacitance per input the design
    reached 4.5 mV. Cutting the hold to 51 fF per input gave 7.8 mV, and
    removing it gave the same, so the stack itself now sets the speed. The
    resolve bench with 51 fF reads at most 0.005 mV of differential kick per

@@ -37,7 +37,7 @@ ccl2 cl2 VSS 0.5f
 .subckt rectifier_stage IN INN low high rxenb WELL VDD VSS
 
 * coupling, bottom plate on the driven side
-* 600 fF, about five times the p node, so most of the swing reaches the diodes
+* 600 fF passes most of the swing to the diodes and gave more rectified current than 430 fF
 xcp p IN sky130_fd_pr__cap_mim_m3_1 w=17.4 l=17.4
 * bottom-plate estimate
 cbp IN VSS 12f
