@@ -12,7 +12,8 @@ rectifier share an isolated p-well, which a junction-referenced bias holds
 above VSS whenever the supply is up (0.30 V at tt with RXEN just raised, up
 to 0.39 V after a long idle), so that forward body bias lowers their
 threshold. The bias is an off lvt pfet whose leakage the wells' own
-junctions take, so it needs no start-up and draws about 15 nW at tt. A wide
+junctions take, so it needs no start-up and draws about 15 nW at tt (8.1 nA
+at 1.8 V in a one-off run of both rectifiers and the bias on commit 51c11aa). A wide
 standard-vt diode each way on each tank node holds the largest inputs below
 1 V peak.
 

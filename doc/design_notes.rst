@@ -161,7 +161,8 @@ Hold capacitance slowed the held level
    CPU). With 204 fF of hold capacitance per input the design
    reached 4.5 mV. Cutting the hold to 51 fF per input gave 7.8 mV, and
    removing it gave the same, so the stack itself now sets the speed. The
-   resolve bench with 51 fF reads at most 0.005 mV of differential kick per
+   resolve bench with 51 fF (the comparator of commit 51c11aa, single-bench
+   runs at tt and ss_cold) reads at most 0.005 mV of differential kick per
    decision at tt and ss, 0 C, and 44 ns at ss, 0 C with 0.45 V common mode.
    The comparator now has 51 fF per input.
 
