@@ -267,6 +267,25 @@ Hold capacitance slowed the held level
    worst-phase latency, the crossing plus one A period of 20 us, is about
    40 us against 30 us.
 
+A listening receiver is slower, not faster
+   The wake benches start the burst 9 us after RXEN rises, when the wells
+   are still near 0.30 V. Without RF the wells climb to 0.35 V 80 us after
+   RXEN and 0.39 V after 400 us, so a receiver that has listened for a
+   while was expected to meet the burst faster. Two one-off copies of the
+   wake_a bench at tt (commit 57c4db1) tried it. In the first, the
+   operating point was taken with RXEN high and RXEN then pulsed low for
+   0.5 us to clear the latches. The shunts emptied the stack, its n+
+   junctions then drew the 1.25 pF well capacitors back toward 0.30 V within
+   a few us, and the best 0.1 us average of RECT_A minus RECT_B within the
+   first period was 8.0 mV against 7.7 mV in the sign-off run. In the
+   second, RXEN stayed high from the operating point (wells at 0.39 V),
+   with the wake latches started clear by ``.nodeset``. The junction
+   current that the wells push into the stack had lifted every node at rest
+   (RECT_A and RECT_B at 0.236 V at the operating point), so the upper
+   stages kept only about 0.15 V of forward bias, and the best average was
+   3.3 mV. The burst 9 us after RXEN is therefore the faster case, and the
+   benches keep it.
+
 Tolerance of the biased rectifier
    A 2 us burst on the design (433 MHz, 100 mV peak, tt, one-off copy of
    the rectifier bench with the bias block) gave these values of RECT_A
@@ -829,6 +848,55 @@ Untrimmed offset too wide for the one-sided DAC
    inversion and passes less of the latch mismatch, but the offset is still
    wider than the plan. A larger latch, or a two-sided DAC, is the fix.
 
+   With the 51 fF hold capacitors the A offset was still 8.7 mV sigma and
+   three samples missed trim_a (sign-off run of commit 1cc462d). One-off
+   runs then measured the offset alone on a copy of the resolve bench's
+   fixture: codes at 0, 0.1 V common mode, a ten-step search of INA minus
+   INB to 0.13 mV, 30 mismatch samples at ss, 0 C (``signoff sim`` with
+   ``--corner ss_cold``, netlists of commit 57c4db1 with each change, each
+   about 25 s of CPU for a sample). The figure is the standard deviation over
+   the samples, with the extremes.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Offset sigma
+        - Extremes
+      * - none
+        - 8.52 mV
+        - -21.7 and +16.1 mV
+      * - latch nfets W = 4, L = 1 um (4 um2)
+        - 8.71 mV
+        - -22.6 and +16.1 mV
+      * - reset switches L = 2 um
+        - 7.81 mV
+        - -20.1 and +14.7 mV
+      * - input devices W = 8, L = 2 um (32 um2 a side)
+        - 9.47 mV
+        - -24.3 and +18.2 mV
+      * - cross pfets W = 8, L = 2 um (16 um2)
+        - 4.71 mV
+        - -11.9 and +8.1 mV
+      * - cross pfets W = 16, L = 2 um (32 um2)
+        - 2.89 mV
+        - -6.6 and +4.8 mV
+      * - cross pfets W = 12, L = 2 um, fixed load 10 um2
+        - 3.16 mV
+        - -7.3 and +5.4 mV
+
+   The cross-coupled pfets, in series with the input pair and carrying its
+   current while the latch integrates, set most of the offset at ss, 0 C.
+   Their larger gates load the regeneration nodes, so the fixed load was cut
+   to keep the code-8 threshold near its old value. At 0.1 V common mode the
+   code-8 threshold is now 8.0, 13.3 and 16.5 mV at ss_cold, tt and ff_hot,
+   against 9.9 and 14.5 mV before at ss_cold and tt (resolve bench, one-off
+   runs at 0.1 V). With no fixed load and 32 um2 cross pfets it was 10.7 and
+   21.3 mV at ss_cold and tt, too high at tt for the wake rows. The
+   comparator now has 24 um2 cross pfets and a 10 um2 fixed load per node.
+   It draws 848 fC from the supply per decision at tt against 756 fC before,
+   and decides in 30 ns at ss, 0 C and 0.1 V.
+
 Input gates bootstrapped by the tail
    The held inputs floated during the high half with only the pair's own
    gate capacitance, and the tail turned on at the same edge that opened the
@@ -882,7 +950,15 @@ DAC step depends on the input common mode
    sigma (14 one-off seeds), because its first stage gains only about 1.3
    before the latch trips. It is not used, because the specification names a
    StrongARM comparator. The threshold rows over common mode (threshold_a,
-   threshold_b) stay pending with the first cut's figures.
+   threshold_b) stay pending.
+
+   The larger cross pfets of the offset fix (24 um2 each, fixed load
+   10 um2) narrowed the spread a little. At code 8 the A threshold is now
+   +9.6, +6.6 and +4.2 mV at 0, 0.2 and 0.45 V at ss_cold, +15.2, +11.5 and
+   +8.3 mV at tt, and +18.3, +14.7 and +11.3 mV at ff_hot (resolve bench,
+   single-bench runs at every corner). Six of the nine points are outside
+   the band. At 0.45 V, ss_cold the step now clears the 4 mV sign check of
+   the dac_polarity rows (4.16 mV).
 
 A differential probe voided a resolve run
    ``meas ... find v(ina,inb)`` gives 'no such vector' in ngspice, and the

@@ -37,9 +37,10 @@ xinput_a2 drain_a INA common VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=
 * cross-coupled pfets
 * regen_a is fed by the INB device, so it rises when INA is above INB.
 * lvt at 1 um or more, because at 0.35 um the off device leaks 3 nA per um in the high half.
-* 8 um2 each, because at tt their mismatch reaches the input almost undivided
-xcross_a regen_a regen_b drain_b VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xcross_b regen_b regen_a drain_a VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 24 um2 each: their mismatch sets most of the offset, 8.5 mV sigma at 8 um2 and 3.2 mV
+* at 24 um2 (ss, 0 C, 30 samples)
+xcross_a regen_a regen_b drain_b VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xcross_b regen_b regen_a drain_a VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * nfet latch on the rxs footer, 1 um2 each against mismatch
 xlatch_a regen_a regen_b latch_source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -52,9 +53,9 @@ xreset_drain_b drain_b tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.
 xreset_regen_a regen_a tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_regen_b regen_b tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* fixed load, 21 um2 per node sets the 2 mV step
-xfixed_a VDD regen_a VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=4 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
-xfixed_b VDD regen_b VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=4 ad=1.5225 as=1.5225 pd=11.08 ps=11.08
+* fixed load, 10 um2 per node with the cross pair sets the code-8 step
+xfixed_a VDD regen_a VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xfixed_b VDD regen_b VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=4 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * a set bit holds its units' diffusion at vdd, so they stay inverted and load
 * the node while it integrates, and a clear bit leaves them depleted.
