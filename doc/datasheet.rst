@@ -117,7 +117,7 @@ TEST is high.
 Results
 -------
 
-Figures from the sign-off run of commit 1cc462d (``bash .ci/run`` in a clean
+Figures from the sign-off run of commit 5fccb91 (``bash .ci/run`` in a clean
 clone). All are from the schematic.
 
 .. list-table::
@@ -141,33 +141,33 @@ clone). All are from the schematic.
      - none
      - every corner
    * - Wakes with equal 100 mV peak 433 MHz tones on both inputs
-     - none over four decisions after 10 us (rectifier outputs up to 743 mV)
+     - none over four decisions after 10 us (rectifier outputs up to 767 mV)
      - every corner, codes at 8
    * - Wakes after RXEN low for one period, from WAKE_A set and A 100 mV
        above B
      - none over four decisions
      - every corner
    * - Supply power
-     - 33.0 nW (limit 40 nW)
+     - 34.7 nW (limit 40 nW)
      - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
    * - Comparator decision, 1 mV beyond threshold, code 31
-     - 44.3 ns at 0.45 V, 38.5 ns at 0 V common mode (limit 200 ns)
+     - 36.9 ns at 0.45 V, 30.2 ns at 0 V common mode (limit 200 ns)
      - ss, 1.5 V, 0 C
    * - Code-8 threshold of the A test
-     - +12.7 mV at 0 V, +3.97 mV at 0.45 V common mode
+     - +9.6 mV at 0 V, +6.6 mV at 0.2 V, +4.16 mV at 0.45 V common mode
      - ss, 1.5 V, 0 C
    * - Trimmed threshold error
-     - B within 3 mV at all 30 samples (worst 1.22 mV); A within 3 mV at 27
-       of 30 (worst 5.40 mV)
+     - A and B within 3 mV at all 30 samples (worst 1.08 mV for A, 1.04 mV
+       for B)
      - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
    * - Untrimmed offset of the A test
-     - 8.7 mV sigma, -11.3 to +21.4 mV
+     - +1.2 mV mean, 3.3 mV sigma, -3.8 to +8.1 mV
      - ss, 1.5 V, 0 C, 30 samples
    * - Idle RECT_A minus RECT_B over mismatch
      - 1.28 mV sigma at tt, 1.95 mV at ff, 1.95 V, 70 C
      - 30 samples
    * - Largest voltage across a device at the largest inputs
-     - 1.9501 V at ss, 2.743 V at ff (limit 1.95 V)
+     - 1.9501 V at ss, 2.707 V at ff (limit 1.95 V)
      - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
 
 The wake latency is the specification's main figure and is met at the fast

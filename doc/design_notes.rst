@@ -385,7 +385,8 @@ Whole-circuit RF runs exceed the CI budget
    1cc462d took 92 minutes and 651 CPU-minutes in all. Its longest run was
    wake B at ff_hot, 1.5 V, which now crosses and goes on to the wake
    (47 minutes), and the 30 trim samples took 177 CPU-minutes (README, CPU
-   time).
+   time). The sign-off run of commit 5fccb91, with the same benches, took
+   82 minutes and 579 CPU-minutes, its wake B run at ff_hot 40 minutes.
 
 Common-mode levels at reltol = 1e-4 were not true
    The first common-mode bench ran at reltol = 1e-4 and relied on the
@@ -834,6 +835,38 @@ whose limit applies at tt, reaches 101 nW at fs_cold and 57 nW at ss_hot,
 because the off-pfet well bias and the junctions it feeds spread with process
 and temperature; the bias needs a current that does not spread (pending row
 rectifier_idle_offset has the same cause).
+
+The comparator with 24 um2 cross pfets (commit 5fccb91) ran the resolve and
+power benches again at the four crossed corners (``signoff sim
+corners/crossed.toml``, outside CI). The other rows of the table are
+unchanged by it and were not run again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_cold
+   * - power
+     - 58.7 nW
+     - 28.8 nW
+     - 12.3 nW
+     - 102.9 nW
+   * - resolve, slowest decision
+     - 21.1 ns
+     - 27.4 ns
+     - 37.2 ns
+     - 29.8 ns
+   * - resolve, code-8 A threshold at 0, 0.2 and 0.45 V
+     - 17.4, 13.5, 9.9 mV
+     - 12.0, 8.7, 5.9 mV
+     - 8.4, 5.6, 3.3 mV
+     - 13.3, 9.8, 6.9 mV
+
+Every decision stays within 40 ns, and the threshold still leaves its band
+at every crossed corner.
 
 Comparator
 ----------

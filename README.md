@@ -29,55 +29,55 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off run of commit 1cc462d (`bash .ci/run`
+The figures below come from the sign-off run of commit 5fccb91 (`bash .ci/run`
 in a clean clone with an empty HOME, 8 cores, 2026-12-20), read from its
-report and run folders. Every figure is from the schematic: transistors with
-junction areas and estimated wire loads. No figure is from an extracted
-layout or from the model yet. Everything not met is listed with its reason in
-`signoff/pending`.
+report and run folders. Both configurations ended SIGNOFF OPEN, with every
+failure on `signoff/pending`. Every figure is from the schematic: transistors
+with junction areas and estimated wire loads. No figure is from an extracted
+layout or from the model yet.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_a_typical, main_b_typical | at most 30 us | no crossing of 16 mV within the first period of the burst (RECT_A minus RECT_B 7.7 mV 9.8 us into a 433 MHz burst), so no latency | tt | pending |
-| wake_a | at most 30 us | 24.0 us (crossing 4.0 us, decision 27 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
-| wake_b | at most 30 us | 24.8 us (crossing 4.8 us, decision 28 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
+| main_a_typical, main_b_typical | at most 30 us | no crossing of 16 mV within the first period of the burst (RECT_A minus RECT_B at most 7.8 mV over 0.1 us within 10 us of a 433 MHz burst; RECT_B minus RECT_A at most 6.5 mV at 915 MHz), so no latency | tt | pending |
+| wake_a | at most 30 us | 24.0 us (crossing 4.0 us, decision 26 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
+| wake_b | at most 30 us | 24.8 us (crossing 4.8 us, decision 27 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
 | only_a_typical, only_b_typical, only_a, only_b | 0 | 0 | every point | met |
-| disabled | 0 wakes | 0 (100.0 mV applied) | tt, ss_cold, ff_hot | met |
-| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 743 mV | tt, ss_cold, ff_hot | met |
-| trim_b | at most 3 mV | 1.22 mV (sample 22) | ss_cold, 30 samples | met |
-| trim_a | at most 3 mV | 5.40 mV at sample 26; 3 of 30 samples outside | ss_cold, 30 samples | pending |
-| resolve | at most 200 ns | 44.3 ns at 0.45 V (38.5 ns at 0 V) | ss_cold | met |
-| power | at most 40 nW | 33.0 nW (32.7 transistors, 0.36 library leakage) | tt | met |
+| disabled | 0 wakes | 0 | tt, ss_cold, ff_hot | met |
+| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 767 mV | tt, ss_cold, ff_hot | met |
+| trim_a | at most 3 mV | 1.08 mV (sample 14) | ss_cold, 30 samples | met |
+| trim_b | at most 3 mV | 1.04 mV (sample 13) | ss_cold, 30 samples | met |
+| resolve | at most 200 ns | 36.9 ns at 0.45 V (30.2 ns at 0 V) | ss_cold | met |
+| power | at most 40 nW | 34.7 nW (34.3 transistors, 0.36 library leakage) | tt | met |
 | logic_reset | 0 | 0 | Icarus | met |
-| overstress (project) | at most 1.95 V | 1.9501 V at ss_cold, 2.743 V at ff_hot | ss_cold, ff_hot | pending |
-| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +3.97 mV at 0.45 V common mode (+12.7 mV at 0 V) | ss_cold | pending |
-| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 3.97 mV | ss_cold, 0.45 V | pending |
+| overstress (project) | at most 1.95 V | 1.9501 V at ss_cold, 2.707 V at ff_hot | ss_cold, ff_hot | pending |
+| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +4.16 mV at 0.45 V common mode (+9.6 mV at 0 V); six of nine points outside | ss_cold | pending |
+| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 4.16 mV | ss_cold, 0.45 V | met |
 | rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.95 mV at ff_hot; 1.28 mV at tt | tt, ff_hot, 30 samples | pending |
 | reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start | tt, ss_cold, ff_hot | met |
 | enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
-| trim_wake_b (project) | at most 3 mV | 1.24 mV | ss_cold, 30 samples | met |
-| trim_wake_a (project) | at most 3 mV | 5.39 mV at sample 26; 3 of 30 outside | ss_cold, 30 samples | pending |
+| trim_wake_a (project) | at most 3 mV | 1.08 mV (sample 14) | ss_cold, 30 samples | met |
+| trim_wake_b (project) | at most 3 mV | 1.04 mV (sample 13) | ss_cold, 30 samples | met |
 | model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
 
-The stretch rows wake_a_60mv and wake_b_60mv print no latency, because at tt a
-60 mV burst does not cross 16 mV within the first period. The comparator's own
-configuration (`signoff/comparator.toml`, kind analog) ends SIGNOFF OPEN: the
-comparator is not drawn yet, and its resolve row is met on the schematic.
+The untrimmed offset of the A test over the trim bench's 30 samples is
++1.2 mV on average with 3.3 mV sigma (-3.8 to +8.1 mV) at ss_cold, so every
+sample trims within 1.1 mV. The stretch rows wake_a_60mv and wake_b_60mv
+print no latency, because at tt a 60 mV burst does not cross 16 mV within
+the first period. The comparator's own configuration
+(`signoff/comparator.toml`, kind analog) ends SIGNOFF OPEN: the comparator is
+not drawn yet, and its resolve row is met on the schematic.
 
-The run ended SIGNOFF FAIL for one reason: trim_b and trim_wake_b, still on
-the pending list when it started, were met at every sample, and the
-sign-off fails a pending row under which nothing fails. They were taken off
-the list after the run. No other row failed that was not on the list.
-
-Both bands now wake in time at ff, 70 C, 1.5 V. At tt the receiver wakes,
-but later than the specification allows. The comparator decides on the
-level held when its sampling switch opens. At tt a one-off run of the wake
-bench set WAKE_A at the first A decision, 19.8 us into a 433 MHz burst, with
-RECT_A minus RECT_B at 13.8 mV over the 0.2 us before it, so the worst clock
-phase takes about 40 us. A 16 mV held level within 8 us needs the
-wells near 0.40 V, and the junction current at that bias is far beyond the
-40 nW limit. `doc/design_notes.rst` has every attempt on the rectifier with
-its figures.
+Both bands wake in time at ff, 70 C, 1.5 V. At tt the receiver wakes, but
+later than the specification allows. The comparator decides on the level
+held when its sampling switch opens. At tt a one-off run of the wake bench
+(commit 4117485) set WAKE_A at the first A decision, 19.8 us into a 433 MHz
+burst, with RECT_A minus RECT_B at 13.8 mV over the 0.2 us before it, so the
+worst clock phase takes about 40 us. A 16 mV held level within 8 us needs
+the wells near 0.40 V, and the junction current at that bias is far beyond
+the 40 nW limit. A burst that meets a receiver which has listened for
+hundreds of microseconds is slower still, because the wells' junction
+current lifts the whole stack at rest. `doc/design_notes.rst` has every
+attempt on the rectifier with its figures.
 
 ## Commands
 
@@ -114,31 +114,32 @@ and awk from Debian.
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit 1cc462d, with eight runs
-side by side on 8 cores, one thread each. Every run was bounded by simulated
-time, not by a time limit. The whole `.ci/run` took 92 minutes.
+Wall time of each run in the sign-off run of commit 5fccb91, with eight runs
+side by side on 8 cores, one thread each, taken from the first and last file
+of each run folder. Every run was bounded by simulated time, not by a time
+limit. The whole `.ci/run` took 82 minutes.
 
 | configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 30 | 5 to 8 | 177 |
-| olowur | wake_b | 5 | 19 to 47 | 141 |
-| olowur | common_mode | 3 | 28 to 31 | 91 |
-| olowur | wake_a | 5 | 9 to 23 | 69 |
-| olowur | disabled | 3 | 19 to 23 | 66 |
-| olowur | overstress | 2 | 22 | 44 |
-| olowur | resolve | 9 | 4 to 5 | 38 |
-| comparator | resolve | 2 | 4 to 5 | 9 |
-| olowur | blocks | 3 | 2 to 3 | 8 |
-| olowur | rectifier_idle | 60 | under 1 | 7 |
+| olowur | trim | 30 | 5 to 7 | 177 |
+| olowur | wake_b | 5 | 16 to 40 | 115 |
+| olowur | common_mode | 3 | 26 to 30 | 84 |
+| olowur | wake_a | 5 | 8 to 19 | 56 |
+| olowur | disabled | 3 | 15 to 19 | 52 |
+| olowur | overstress | 2 | 19 to 20 | 39 |
+| olowur | resolve | 9 | 4 | 35 |
+| comparator | resolve | 2 | 3 | 7 |
+| olowur | blocks | 3 | 2 | 7 |
+| olowur | rectifier_idle | 60 | under 1 | 6 |
 | olowur | reenable, power | 4 | under 1 | 2 |
-| | | | total | 651 |
+| | | | total | 579 |
 
-The run takes three times the 30 minutes that CI aims at, and its 651
-CPU-minutes are more than three times the 200 CPU-minutes that a 2-core
-machine could finish within CI's limit. Both are unmet figures of the plan's
-budget (pending row cpu_budget). The whole-circuit RF runs cost most: the
-whole circuit takes about 110 s of CPU for each microsecond of 433 MHz and
-twice that at 915 MHz with eight runs side by side, because the logic and
-DAC devices, about three quarters of its transistors, are evaluated at every
-RF step. The 915 MHz run at ff_hot, whose difference crosses the threshold,
-runs on to the second B decision and takes 47 minutes.
+The run takes nearly three times the 30 minutes that CI aims at, and its 579
+CPU-minutes are nearly three times the 200 CPU-minutes that a 2-core machine
+could finish within CI's limit. Both are unmet figures of the plan's budget
+(pending row cpu_budget). The whole-circuit RF runs cost most: the whole
+circuit takes about 110 s of CPU for each microsecond of 433 MHz and twice
+that at 915 MHz with eight runs side by side, because the logic and DAC
+devices, about three quarters of its transistors, are evaluated at every RF
+step. The 915 MHz run at ff_hot, whose difference crosses the threshold,
+runs on to the second B decision and takes 40 minutes.
