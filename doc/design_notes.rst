@@ -887,7 +887,7 @@ Untrimmed offset too wide for the one-sided DAC
    fixture: codes at 0, 0.1 V common mode, a ten-step search of INA minus
    INB to 0.13 mV, 30 mismatch samples at ss, 0 C (``signoff sim`` with
    ``--corner ss_cold``, netlists of commit 57c4db1 with each change, each
-   about 25 s of CPU for a sample). The figure is the standard deviation over
+   about half a minute of CPU a sample). The figure is the standard deviation over
    the samples, with the extremes.
 
    .. list-table::
