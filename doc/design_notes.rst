@@ -879,7 +879,8 @@ Untrimmed offset too wide for the one-sided DAC
    signoff/olowur.toml trim --corner ss_cold``, seeds 1 to 30). The latch and reset
    switches were enlarged for tt; at ss, 0 C the input pair is in weak
    inversion and passes less of the latch mismatch, but the offset is still
-   wider than the plan. A larger latch, or a two-sided DAC, is the fix.
+   wider than the plan. A larger latch or a two-sided DAC was expected to
+   fix it. The runs below showed that the cross pfets set it instead.
 
    With the 51 fF hold capacitors the A offset was still 8.7 mV sigma and
    three samples missed trim_a (sign-off run of commit 1cc462d). One-off
@@ -924,7 +925,7 @@ Untrimmed offset too wide for the one-sided DAC
    to keep the code-8 threshold near its old value. At 0.1 V common mode the
    code-8 threshold is now 8.0, 13.3 and 16.5 mV at ss_cold, tt and ff_hot,
    against 9.9 and 14.5 mV before at ss_cold and tt (resolve bench, one-off
-   runs at 0.1 V). With no fixed load and 32 um2 cross pfets it was 10.7 and
+   runs at 0.1 V on commit 57c4db1 with and without the change). With no fixed load and 32 um2 cross pfets it was 10.7 and
    21.3 mV at ss_cold and tt, too high at tt for the wake rows. The
    comparator now has 24 um2 cross pfets and a 10 um2 fixed load per node.
    It draws 848 fC from the supply per decision at tt against 756 fC before,
@@ -988,8 +989,8 @@ DAC step depends on the input common mode
    The larger cross pfets of the offset fix (24 um2 each, fixed load
    10 um2) narrowed the spread a little. At code 8 the A threshold is now
    +9.6, +6.6 and +4.2 mV at 0, 0.2 and 0.45 V at ss_cold, +15.2, +11.5 and
-   +8.3 mV at tt, and +18.3, +14.7 and +11.3 mV at ff_hot (resolve bench,
-   single-bench runs at every corner). Six of the nine points are outside
+   +8.3 mV at tt, and +18.3, +14.7 and +11.3 mV at ff_hot (sign-off run of
+   commit 5fccb91). Six of the nine points are outside
    the band. At 0.45 V, ss_cold the step now clears the 4 mV sign check of
    the dac_polarity rows (4.16 mV).
 
