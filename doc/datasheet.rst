@@ -171,7 +171,7 @@ clone). All are from the schematic.
      - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
 
 The wake latency is the specification's main figure and is met at the fast
-corner alone. At tt a one-off run of the wake bench set WAKE_A at the
-first A decision, 19.8 us into a 433 MHz burst, with RECT_A minus RECT_B at
-13.8 mV over the 0.2 us before it, so the receiver wakes, but the worst
-clock phase takes about 40 us.
+corner alone. At tt a one-off run of the wake bench (commit 4117485) set
+WAKE_A at the first A decision, 19.8 us into a 433 MHz burst, with RECT_A
+minus RECT_B at 13.8 mV over the 0.2 us before it, so the receiver wakes,
+but the worst clock phase takes about 40 us.
