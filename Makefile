@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 RTL := rtl/olowur_trim.sv
 TESTS := build/tests/rtl
 
-.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff crossed clean
+.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff crossed wake-long clean
 
 all: rtl synth
 
@@ -71,7 +71,7 @@ signoff: all
 	signoff run signoff/olowur.toml
 
 # each block's shortest bench once at the crossed corners, outside CI
-CROSSED_CORNERS := ss_hot ff_cold sf_cold fs_cold
+CROSSED_CORNERS := ss_hot ff_cold sf_cold fs_cold ff_hot_low ss_cold_high
 CROSSED_BENCHES := power reenable blocks rectifier_idle
 
 crossed: all
@@ -82,6 +82,11 @@ crossed: all
 	  done; \
 	  signoff sim corners/crossed.toml resolve --corner $$corner --at vcm=0,0.2,0.45 > build/crossed/resolve.$$corner.log || exit 1; \
 	done
+
+# both wake benches at tt on to the wake, at most 60 us of burst, outside CI
+wake-long: all
+	signoff sim signoff/olowur.toml wake_a wake_b --corner tt --at vdd=1.8 --at vin_mv=100 --at long_us=60 \
+	  --out build/wake-long
 
 clean:
 	rm -rf build/rtl build/synth $(TESTS)

@@ -4,7 +4,7 @@ OLOWUR common-mode bench: equal 433 MHz tones on both rectifier inputs, codes at
 * the step comes from a breakpoint grid of two points per rf period, with truncation-error
 * control off. it reads the rectified current about 22% low, which the row, a count of
 * wakes from two paths driven alike, does not depend on; the levels it prints are low by as much
-.options gmin=1e-15 reltol=1e-5 trtol=1e4
+.options gmin=1e-15 reltol=1e-5 trtol=1e4 klu
 
 * rxen rises 1 us into a high half; 10 us of settling, then the decisions at 20, 30, 40 and 50 us
 .param amp=0.1 vin_mv=100 fin=433e6 tburst=1u

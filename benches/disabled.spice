@@ -5,7 +5,7 @@ OLOWUR disabled bench: a 433 MHz burst for three periods with RXEN low
 * the step comes from a breakpoint grid of two points per rf period, with truncation-error
 * control off. the shunts hold every rectifier node while RXEN is low, so the rectified
 * level does not matter here, and this grid, 22% low on it, serves
-.options gmin=1e-15 reltol=1e-5 trtol=1e4
+.options gmin=1e-15 reltol=1e-5 trtol=1e4 klu
 
 * rxen stays low for the whole run
 .param trxen=1 amp=0.1 vin_mv=100 fin=433e6 tburst=1u
