@@ -131,7 +131,7 @@ alter vrect_b dc = $&level_b
 * rxen rises 1 us into the high half of the edge at 15 us, so the decision
 * at 25 us is an a test and the one at 35 us a b test
 stop when time gt 16u
-tran 0.2u 1.36m
+tran 0.2u 1.02m
 delete all
 alter vrxen dc = $&supply
 
@@ -208,65 +208,97 @@ let lead_wakes = (vecmax(v(wake_a) * before) gt supply / 2) + (vecmax(v(wake_b) 
 let test_wakes = (vecmax(v(wake_a)) gt supply / 2) + (vecmax(v(wake_b)) gt supply / 2)
 alter vrxen dc = 0
 
-* every later stop falls 1 us after a rising edge; rxen rises again after one period
-let now = wakes_end + 10u
+* every later stop falls 1 us after a rising edge, or 3 us where rxen has been
+* low for 2 us; that pulse clears the latches and restarts the divider, so the
+* next decision is an a test
+let now = wakes_end + 2u
 stop when time gt $&now
 resume
 delete all
 alter vrxen dc = $&supply
+let now = wakes_end
 
 * four searches on dec, one decision each in turn: a at code 0, b at code 0,
 * a at the read code, b at the read code; rxen stays high, so a and b alternate
 * and each bank's pins change while that bank is off
-let low = vector(4) * 0 - 64m
-let high = vector(4) * 0 + 96m
+* offset windows sit 8 mV about the wanted threshold less 1 mV a code (the
+* code step at ss_cold), threshold windows 4 mV about the wanted one, so each
+* search ends within 0.016 mV. the threshold searches start a step late, so
+* the read codes are left on the pins for the wake trials
+let centre = 2 * wanted * 1m
+let expected_a = centre - code_a * 1m
+let expected_b = centre - code_b * 1m
+let lower = vector(4)
+let upper = vector(4)
+let lower[0] = expected_a - 8m
+let upper[0] = expected_a + 8m
+let lower[1] = expected_b - 8m
+let upper[1] = expected_b + 8m
+let lower[2] = centre - 4m
+let upper[2] = centre + 4m
+let lower[3] = centre - 4m
+let upper[3] = centre + 4m
+let steps = vector(4)
+let steps[0] = 10
+let steps[1] = 10
+let steps[2] = 9
+let steps[3] = 9
+let low = lower
+let high = upper
 let step = 0
-while step lt 13
+while step lt 10
   let search = 0
   while search lt 4
-    let trial = (low[search] + high[search]) / 2
-    let code = search lt 2 ? 0 : (search = 2 ? code_a : code_b)
-    let a_test = search = 0 | search = 2
-    let bit = 0
-    if a_test
-      foreach pin vca0 vca1 vca2 vca3 vca4
-        let level = supply * (floor(code / 2 ^ bit) - 2 * floor(code / 2 ^ (bit + 1)))
-        alter $pin dc = $&level
-        let bit = bit + 1
+    if step ge 10 - steps[search]
+      let trial = (low[search] + high[search]) / 2
+      let code = search lt 2 ? 0 : (search = 2 ? code_a : code_b)
+      let a_test = search = 0 | search = 2
+      let bit = 0
+      if a_test
+        foreach pin vca0 vca1 vca2 vca3 vca4
+          let level = supply * (floor(code / 2 ^ bit) - 2 * floor(code / 2 ^ (bit + 1)))
+          alter $pin dc = $&level
+          let bit = bit + 1
+        end
+        let level_a = common + trial / 2
+        let level_b = common - trial / 2
+      else
+        foreach pin vcb0 vcb1 vcb2 vcb3 vcb4
+          let level = supply * (floor(code / 2 ^ bit) - 2 * floor(code / 2 ^ (bit + 1)))
+          alter $pin dc = $&level
+          let bit = bit + 1
+        end
+        let level_a = common - trial / 2
+        let level_b = common + trial / 2
       end
-      let level_a = common + trial / 2
-      let level_b = common - trial / 2
-    else
-      foreach pin vcb0 vcb1 vcb2 vcb3 vcb4
-        let level = supply * (floor(code / 2 ^ bit) - 2 * floor(code / 2 ^ (bit + 1)))
-        alter $pin dc = $&level
-        let bit = bit + 1
+      alter vrect_a dc = $&level_a
+      alter vrect_b dc = $&level_b
+      let now = now + 10u
+      stop when time gt $&now
+      resume
+      delete all
+      let a_won = v(dec)[length(time) - 1] gt supply / 2
+      if a_won = a_test
+        let high[search] = trial
+      else
+        let low[search] = trial
       end
-      let level_a = common - trial / 2
-      let level_b = common + trial / 2
-    end
-    alter vrect_a dc = $&level_a
-    alter vrect_b dc = $&level_b
-    let now = now + 10u
-    stop when time gt $&now
-    resume
-    delete all
-    let a_won = v(dec)[length(time) - 1] gt supply / 2
-    if a_won = a_test
-      let high[search] = trial
-    else
-      let low[search] = trial
     end
     let search = search + 1
   end
   let step = step + 1
 end
 
-* a search pinned at either end of its range never crossed
+* a search pinned at either end of its window never crossed
+let offset_ok = 1
 let search = 0
 while search lt 4
-  if low[search] lt -63.9m | high[search] gt 95.9m
-    let dec_ok = 0
+  if low[search] lt lower[search] + 0.1m | high[search] gt upper[search] - 0.1m
+    if search lt 2
+      let offset_ok = 0
+    else
+      let dec_ok = 0
+    end
   end
   let search = search + 1
 end
@@ -275,9 +307,8 @@ let offset_b = (low[1] + high[1]) / 2
 let threshold_a = (low[2] + high[2]) / 2
 let threshold_b = (low[3] + high[3]) / 2
 
-* the same thresholds on the wake latches, each trial after a clear by rxen;
-* in the b trial the a decision before it sits 20 mV below its threshold
-alter vrxen dc = 0
+* the same thresholds on the wake latches, each trial after a 2 us clear by
+* rxen; in the b trial the a decision before it sits 20 mV below its threshold
 let low = vector(2) * 0
 let high = vector(2) * 0
 let low[0] = threshold_a - 4m
@@ -291,8 +322,9 @@ while step lt 9
   let trial = (low[0] + high[0]) / 2
   let level_a = common + trial / 2
   let level_b = common - trial / 2
-  let now = now + 10u
-  stop when time gt $&now
+  alter vrxen dc = 0
+  let rise = now + 2u
+  stop when time gt $&rise
   resume
   delete all
   alter vrxen dc = $&supply
@@ -302,7 +334,6 @@ while step lt 9
   stop when time gt $&now
   resume
   delete all
-  alter vrxen dc = 0
   if v(wake_a)[length(time) - 1] gt supply / 2
     let high[0] = trial
   else
@@ -312,8 +343,9 @@ while step lt 9
   let trial = (low[1] + high[1]) / 2
   let level_a = common - trial / 2
   let level_b = common + trial / 2
-  let now = now + 10u
-  stop when time gt $&now
+  alter vrxen dc = 0
+  let rise = now + 2u
+  stop when time gt $&rise
   resume
   delete all
   alter vrxen dc = $&supply
@@ -332,7 +364,6 @@ while step lt 9
   stop when time gt $&now
   resume
   delete all
-  alter vrxen dc = 0
   if v(wake_b)[length(time) - 1] gt supply / 2
     let high[1] = trial
   else
@@ -340,6 +371,7 @@ while step lt 9
   end
   let step = step + 1
 end
+alter vrxen dc = 0
 if low[0] lt threshold_a - 3.9m | high[0] gt threshold_a + 3.9m
   let wake_ok = 0
 end
@@ -363,7 +395,7 @@ if read_ok
   echo code_a = $&code_a
   echo code_b = $&code_b
 end
-if dec_ok
+if offset_ok
   let offset_a_mv = offset_a / 1m
   let offset_b_mv = offset_b / 1m
   echo offset_a_mv = $&offset_a_mv

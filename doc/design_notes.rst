@@ -268,9 +268,9 @@ Hold capacitance slowed the held level
    40 us against 30 us.
 
 A listening receiver is slower, not faster
-   The wake benches start the burst 9 us after RXEN rises, when the wells
-   are still near 0.30 V. Without RF the wells climb to 0.35 V 80 us after
-   RXEN and 0.39 V after 400 us, so a receiver that has listened for a
+   The wake benches used to start the burst 9 us after RXEN rose, when the
+   wells are still near 0.30 V. Without RF the wells climb to 0.35 V 80 us
+   after RXEN and 0.39 V after 400 us, so a receiver that has listened for a
    while was expected to meet the burst faster. Two one-off copies of the
    wake_a bench at tt (commit 57c4db1) tried it. In the first, the
    operating point was taken with RXEN high and RXEN then pulsed low for
@@ -283,8 +283,52 @@ A listening receiver is slower, not faster
    current that the wells push into the stack had lifted every node at rest
    (RECT_A and RECT_B at 0.236 V at the operating point), so the upper
    stages kept only about 0.15 V of forward bias, and the best average was
-   3.3 mV. The burst 9 us after RXEN is therefore the faster case, and the
-   benches keep it.
+   3.3 mV.
+
+   Two one-off copies of the wake bench on commit b7fad16 met the burst the
+   same way at ff, 70 C, 1.5 V. The wells rested at 0.452 V and both
+   rectifier outputs at 0.353 V. Wake A crossed 16 mV 9.7 us into the burst,
+   a latency of 29.7 us against 24.0 us in the sign-off run of commit
+   5fccb91. Wake B reached 13.3 mV 9.8 us into the burst and printed no
+   latency, although WAKE_B set at that decision, because the code-8
+   threshold at that common mode is below 16 mV.
+
+   More well current does not help a listening receiver. One-off copies of
+   the wake bench on commit b7fad16 with the bias source ten times wider, the
+   current that a well bias scaled by the clock could give at 100 kHz while
+   the power row holds at 10 kHz, ran at tt. Just after RXEN the best 0.1 us
+   average of RECT_A minus RECT_B within the first period rose from 7.8 to
+   11.2 mV (10.9 mV at 1.5 V), short of 16 mV. For a listening receiver the
+   wells rose from 0.390 to 0.468 V and the resting outputs with them, from
+   0.236 to 0.309 V, and the best average stayed at 3.2 mV against 3.3 mV.
+   The stack rests on the junction current that the wells inject, so its
+   lift follows the well. These runs are the fourth attempt in the lock's
+   out_of_reach records of main_a_typical, main_b_typical, wake_a and
+   wake_b.
+
+The wake benches judged the most favourable state
+   With the burst 9 us after RXEN, the stack met it at VSS, the state in
+   which it is fastest, and the run ended at the first decision of its own
+   test, so the other test never decided with RF present and the only rows
+   could not fail. The crossing was also read on RECT_A minus RECT_B, which
+   in the high half shows the stack's own level rather than the held one.
+   The wake benches now take the operating point with RXEN high and both
+   wakes clear, and start the divider enabled in the phase of their own
+   test. The first rising edge 0.1 us into the run is a decision of that
+   test, the burst starts 0.2 us later, the other test decides 9.8 us into
+   the burst, and the run ends 0.2 us after that unless the held
+   difference has crossed. The crossing is read on INA minus INB in 0.1 us
+   windows while the sampling switch is closed, and every run prints the
+   held difference and common mode over the 0.1 us before the other test's
+   decision (held_diff_mv, held_cm_mv) and the well and RECT_A levels at
+   the burst. ``make wake-long`` runs the tt cases of both bands on to the
+   wake for at most 60 us of burst.
+
+   The latches and the divider's flops are set by ``.ic`` and not by
+   ``.nodeset``. With ``.nodeset`` the operating point at tt, 1.8 V came out
+   as asked, but at 1.5 V dynamic gmin stepping failed, the true gmin
+   stepping that followed lost the node set, and both wakes came out set at
+   time zero.
 
 Tolerance of the biased rectifier
    A 2 us burst on the design (433 MHz, 100 mV peak, tt, one-off copy of
@@ -387,6 +431,37 @@ Whole-circuit RF runs exceed the CI budget
    (47 minutes), and the 30 trim samples took 177 CPU-minutes (README, CPU
    time). The sign-off run of commit 5fccb91, with the same benches, took
    82 minutes and 579 CPU-minutes, its wake B run at ff_hot 40 minutes.
+
+Solver settings of the RF benches
+   One-off copies of the wake_a deck of commit ce5366b at tt (listening
+   receiver, 2 us of 433 MHz burst, several runs side by side) compared the
+   linear solvers and device bypass.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Setting
+        - CPU
+        - RECT_A at 2.3 us
+        - Held INA minus INB
+      * - SPARSE (default)
+        - 87.6 s
+        - 229.7566 mV
+        - -0.0004 mV
+      * - KLU
+        - 81.5 s
+        - 229.7567 mV
+        - -0.0011 mV
+      * - KLU, bypass = 1
+        - 42.6 s
+        - 227.6925 mV
+        - 0.0137 mV
+
+   KLU gives the same levels for 7% less CPU, and the wake, common-mode and
+   disabled benches use it. Bypass halves the CPU but skips device
+   evaluations that the picoampere rectifier currents depend on. Over the
+   whole wake_a run at tt it moved the held difference at the other test's
+   decision from 3.43 to 4.08 mV, so it is not used.
 
 Common-mode levels at reltol = 1e-4 were not true
    The first common-mode bench ran at reltol = 1e-4 and relied on the

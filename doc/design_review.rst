@@ -242,3 +242,86 @@ range.
        condition, or the comparator is shown to decide there.
      - common_mode ``rect_max_mv``; the rectifier bench's highest output
        level; overstress, which shows the outputs at 1 V peak
+
+Review after the biased rectifier
+---------------------------------
+
+The landings on the biased rectifier were read again against the plan, with
+two one-off runs of a copy of the wake bench that met the burst with a
+receiver that had listened. Cases 24 to 29 came from those runs, from reading
+the netlists, benches and design notes, and from hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The wake benches started the burst 9 us after RXEN rose, with the
+       stack at VSS, its fastest state. A receiver that has listened rests
+       with the wells at 0.452 V and both outputs at 0.353 V at ff, 70 C,
+       1.5 V, and its 433 MHz crossing moved from 4.0 to 9.7 us.
+     - serious
+     - The wake benches take the operating point with RXEN high and both
+       wakes clear, and start the divider in the phase of their own test.
+     - wake_a and wake_b ``well_at_burst_mv``, ``held_cm_mv`` and
+       ``latency_us`` (rows main_a_typical, main_b_typical, wake_a, wake_b)
+   * - 25
+     - The power row is read at 10 kHz and the wake rows at 100 kHz, so a
+       well bias scaled by the clock could give about ten times the well
+       current while listening. The wake rows were about to be declared out
+       of reach with that lever untried.
+     - serious
+     - Tried with the bias source ten times wider at tt: 11.2 mV just after
+       RXEN and 3.2 mV for a listening receiver within the first period, no
+       crossing, because the resting stack rises with the well. This is the
+       fourth attempt in the wake rows' out_of_reach records.
+     - design notes (A listening receiver is slower, not faster); wake_a and
+       wake_b ``held_diff_mv``
+   * - 26
+     - A fixed bias current of about 8 nA in place of the off pfet would
+       lower the ff, 70 C wells to about 0.28 V and lose wake A there, and
+       at 0 C would let the resting outputs reach 225 to 375 mV, where the
+       code-8 threshold is 4 to 6 mV.
+     - serious
+     - The off-pfet bias stays. The idle-offset mismatch run adds ss, 0 C,
+       and any self-biased replacement gets a start-up row on the well
+       voltage that it reaches at ss, 0 C and ff, 70 C.
+     - rectifier_idle ``idle_diff_mv`` at tt, ss_cold and ff_hot (row
+       rectifier_idle_offset); wake_a at ff_hot
+   * - 27
+     - Transmit, then listen. With 2 V peak and RXEN low the shunted nodes
+       reach -0.57 V and pull the wells to -0.11 V at ff, 70 C, and a few nA
+       of bias takes about 140 us to restore them, so a reply burst soon
+       after RXEN rises meets wells near 0 V.
+     - serious
+     - Every node that the RF reaches stays at or above VSS with RXEN low,
+       and a transmit-then-listen case prints the well voltage at the burst.
+     - overstress at ff_hot (row overstress); ``make transmit-listen``
+       (design notes)
+   * - 28
+     - A wake run that ended at its own decision never let the other test
+       decide with RF present, so the only rows could not fail, and the
+       crossing was read on the rectifier outputs, which in the high half do
+       not show the held level.
+     - serious
+     - The burst starts just after a decision of its own test, the other
+       test decides 9.8 us into it, and the crossing is read on INA minus
+       INB while the sampling switch is closed.
+     - wake_a and wake_b ``wrong_wake`` (rows only_a_typical, only_b_typical,
+       only_a, only_b) and ``held_diff_mv``
+   * - 29
+     - The whole sign-off took 579 CPU-minutes and 82 minutes, and the last
+       landings 84 to 110 minutes against CI's 120. The extracted comparator,
+       the model's block simulations, the flow and three more faults would
+       bring it to 750 to 900 CPU-minutes.
+     - serious
+     - The whole ``.ci/run`` stays within 60 minutes and 450 CPU-minutes
+       before those parts land. The trim bench's searches are shortened at
+       the same resolution, the wake runs end at the other test's decision
+       unless they cross, and the RF benches use KLU.
+     - README, CPU time, from the last whole run (row cpu_budget)
