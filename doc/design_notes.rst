@@ -330,6 +330,25 @@ The wake benches judged the most favourable state
    stepping that followed lost the node set, and both wakes came out set at
    time zero.
 
+   The listening benches at tt (single-bench runs of commit ce5366b) rest
+   with the wells at 390 mV and RECT_A at 229 mV. The held difference at the
+   other test's decision 9.8 us into the burst is 3.43 mV at 433 MHz
+   (3.33 mV at 1.5 V) and 1.96 mV at 915 MHz, with the inputs held at
+   236 mV. At ff, 70 C, 1.5 V (wells 452 mV, RECT_A 349 mV) the 433 MHz
+   difference crossed 16 mV 9.7 us into the burst and WAKE_A set 28 ns after
+   the A decision 19.8 us in, a latency of 29.73 us. The 915 MHz difference
+   held 13.76 mV at the A decision, with no crossing and no wrong wake.
+   A 60 mV burst at tt held -0.24 mV, no rise at all within the period.
+
+   ``make wake-long`` on commit ce5366b ran both bands at tt, 1.8 V on to
+   the wake. At 433 MHz WAKE_A set at the A decision 19.8 us into the burst,
+   with 7.5 mV held over the 0.1 us before it. At 915 MHz WAKE_B set at the
+   third B decision, 59.8 us into the burst, with 8.5 mV held. Neither
+   difference crossed 16 mV, so no latency is defined for either. Both woke
+   below 16 mV because the code-8 threshold at the listening common mode
+   lies well below its nominal value, which is the threshold rows' miss and
+   not a speed of the detector.
+
 Tolerance of the biased rectifier
    A 2 us burst on the design (433 MHz, 100 mV peak, tt, one-off copy of
    the rectifier bench with the bias block) gave these values of RECT_A
@@ -431,6 +450,64 @@ Whole-circuit RF runs exceed the CI budget
    (47 minutes), and the 30 trim samples took 177 CPU-minutes (README, CPU
    time). The sign-off run of commit 5fccb91, with the same benches, took
    82 minutes and 579 CPU-minutes, its wake B run at ff_hot 40 minutes.
+
+Trim searches spent most of the trim bench
+   Each trim sample simulated 1.36 ms, and the 30 samples took 177
+   CPU-minutes in the sign-off run of commit 5fccb91. About three quarters
+   of the time points fall within 100 ns of a clock edge, so the cost goes
+   with the number of decisions, and most decisions were in the searches
+   after the calibration. Each DEC search bisected a 160 mV window in
+   13 steps, and each wake trial held RXEN low for a whole period. The DEC
+   searches now bisect windows about their expected values: 16 mV plus or
+   minus 4 mV in 9 steps for the thresholds at the read codes, and the
+   offset expected from the read code (16 mV less 1 mV a code) plus or minus
+   8 mV in 10 steps at code 0. Every search ends within 0.016 mV, against
+   0.020 mV before. A 2 us RXEN pulse inside a period clears the latches
+   before each wake trial, so the wake search takes 27 periods instead of 45,
+   and a sample simulates 1.02 ms. A threshold search that pins at an end of
+   its window still withholds the row figures, while a pinned offset search
+   withholds only the offsets, which no row judges.
+
+   Single-bench runs at ss_cold, samples 1 to 4, two side by side, before
+   (commit ce5366b) and after (commit f5bb400), gave the same codes and no
+   wake during test. The row figures moved by 0.002 to 0.025 mV, within
+   the disagreement between the DEC and wake thresholds of one sample, and
+   the CPU per sample fell from about 200 s to 124 to 128 s.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sample
+        - error_a_mv
+        - error_b_mv
+        - wake_error_a_mv
+        - wake_error_b_mv
+      * - 1
+        - 0.791, 0.805
+        - 0.322, 0.320
+        - 0.830, 0.828
+        - 0.330, 0.328
+      * - 2
+        - 0.498, 0.523
+        - 0.967, 0.977
+        - 0.553, 0.531
+        - 0.975, 0.969
+      * - 3
+        - 0.557, 0.555
+        - 0.615, 0.617
+        - 0.502, 0.500
+        - 0.607, 0.609
+      * - 4
+        - 0.205, 0.211
+        - 0.635, 0.633
+        - 0.197, 0.203
+        - 0.627, 0.625
+
+   Two step settings were tried and dropped. ``set xtrtol=7`` (ngspice
+   tightens its step tolerance when XSPICE devices are present) ran 1.9
+   times faster but moved sample 1's B code from 18 to 24 and its
+   wake_error_a_mv from 0.83 to 3.48 mV. A 1 us maximum step ran 20% faster
+   but calibrated sample 3 to codes 7 and 20 instead of 14 and 17.
 
 Solver settings of the RF benches
    One-off copies of the wake_a deck of commit ce5366b at tt (listening
