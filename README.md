@@ -67,17 +67,19 @@ the first period. The comparator's own configuration
 (`signoff/comparator.toml`, kind analog) ends SIGNOFF OPEN: the comparator is
 not drawn yet, and its resolve row is met on the schematic.
 
-Both bands wake in time at ff, 70 C, 1.5 V. At tt the receiver wakes, but
-later than the specification allows. The comparator decides on the level
-held when its sampling switch opens. At tt a one-off run of the wake bench
-(commit 4117485) set WAKE_A at the first A decision, 19.8 us into a 433 MHz
-burst, with RECT_A minus RECT_B at 13.8 mV over the 0.2 us before it, so the
-worst clock phase takes about 40 us. A 16 mV held level within 8 us needs
-the wells near 0.40 V, and the junction current at that bias is far beyond
-the 40 nW limit. A burst that meets a receiver which has listened for
-hundreds of microseconds is slower still, because the wells' junction
-current lifts the whole stack at rest. `doc/design_notes.rst` has every
-attempt on the rectifier with its figures.
+The wake benches meet the burst with a receiver that has listened: RXEN is
+high from the operating point, both wakes are clear, and the wells and the
+stack rest where the wells' junction current leaves them (wells at 390 mV and
+rectifier outputs at 229 mV at tt). The burst starts just after a decision of
+its own test, and the other test decides 9.8 us into it with RF present. The
+crossing of 16 mV is read on the held comparator inputs while the sampling
+switch is closed. At ff, 70 C, 1.5 V wake A crosses 9.7 us into the burst and
+wakes 29.7 us after it at the worst phase. Elsewhere the held difference stays
+below 16 mV within the first period, because the junction current that lifts
+the resting stack takes the upper stages' forward bias away. The four wake
+rows carry out_of_reach records in the locked limits, with four attempts
+each, and `doc/design_notes.rst` has every attempt on the rectifier with its
+figures. `make wake-long` runs both bands at tt on to the wake.
 
 ## Commands
 
@@ -86,6 +88,7 @@ make            # sequencer for co-simulation, synthesis and library leakage
 make signoff    # signoff run signoff/olowur.toml
 make test       # the project's own tests: Icarus reset and directed benches, leakage sum
 make crossed    # each block's shortest bench at the crossed corners of corners/crossed.toml
+make wake-long  # both wake benches at tt on to the wake, at most 60 us of burst
 bash .ci/run    # all of the above, as CI runs it
 ```
 
