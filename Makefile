@@ -7,7 +7,7 @@ TCLSH ?= tclsh
 RTL := rtl/olowur_trim.sv
 TESTS := build/tests/rtl
 
-.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff crossed wake-long clean
+.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff crossed wake-long transmit-listen clean
 
 all: rtl synth
 
@@ -87,6 +87,12 @@ crossed: all
 wake-long: all
 	signoff sim signoff/olowur.toml wake_a wake_b --corner tt --at vdd=1.8 --at vin_mv=100 --at long_us=60 \
 	  --out build/wake-long
+
+# a reply burst one period after the transmitter stops, outside CI
+transmit-listen: all
+	@mkdir -p build/transmit_listen
+	signoff sim signoff/olowur.toml transmit_listen --corner tt,ff_hot > build/transmit_listen/run.log
+	@grep '^transmit_listen ' build/transmit_listen/run.log
 
 clean:
 	rm -rf build/rtl build/synth $(TESTS)

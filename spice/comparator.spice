@@ -10,8 +10,20 @@ xlate_2_p ck_late ck_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 
 xlate_2_n ck_late ck_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtail_gate_pa tail_n CK VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail_gate_pb tail_n ck_late VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail_gate_na tail_n CK tail_gate_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xtail_gate_nb tail_gate_stack ck_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* l=3 slows the tail's turn-on to about 6 ns at ff, 70 C, so the input pair
+* draws less of its channel charge from the drains
+xtail_gate_na tail_n CK tail_gate_stack VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xtail_gate_nb tail_gate_stack ck_late VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* drain reset release
+* the drain resets let go about 1 ns after the tail is on, so the input pair forms
+* its channel against them and not against floating drains, which were kicked to
+* -0.74 V. l=1 for the delay, because with rectifier outputs near 1.2 V the channel
+* forms late in the turn-on (l=0.7 left -0.11 V there)
+xrelease_1_p tail_p tail_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrelease_1_n tail_p tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrelease_2_p drain_reset tail_p VDD VDD sky130_fd_pr__pfet_01v8_hvt w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrelease_2_n drain_reset tail_p VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail switch, hvt against reset leakage
 xtail common tail_n VDD VDD sky130_fd_pr__pfet_01v8_hvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -48,8 +60,9 @@ xlatch_b regen_b regen_a latch_source VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0
 xfooter latch_source RXS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reset low while the tail is off, long so the release matches
-xreset_drain_a drain_a tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xreset_drain_b drain_b tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* w=1.5 on the drains, because they carry the channel charge while the tail turns on
+xreset_drain_a drain_a drain_reset VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xreset_drain_b drain_b drain_reset VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xreset_regen_a regen_a tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xreset_regen_b regen_b tail_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
@@ -156,6 +169,8 @@ cwire_ck_n ck_n VSS 0.5f
 cwire_ck_late ck_late VSS 0.5f
 cwire_tail_n tail_n VSS 2f
 cwire_tail_gate_stack tail_gate_stack VSS 0.5f
+cwire_tail_p tail_p VSS 0.5f
+cwire_drain_reset drain_reset VSS 1f
 cwire_common common VSS 2f
 cwire_drain_a drain_a VSS 1f
 cwire_drain_b drain_b VSS 1f

@@ -89,7 +89,8 @@ make signoff    # signoff run signoff/olowur.toml
 make test       # the project's own tests: Icarus reset and directed benches, leakage sum
 make crossed    # each block's shortest bench at the crossed corners of corners/crossed.toml
 make wake-long  # both wake benches at tt on to the wake, at most 60 us of burst
-bash .ci/run    # all of the above, as CI runs it
+make transmit-listen  # a reply burst one period after a 2 V transmitter, tt and ff_hot
+bash .ci/run    # everything above except make crossed, wake-long and transmit-listen, as CI runs it
 ```
 
 `signoff` is a tool that the project needs. It is installed on the project's
