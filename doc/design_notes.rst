@@ -846,6 +846,220 @@ Overstress beyond 1.95 V
    or above VSS with RXEN high and low, which is a change to the disabled
    rectifier and to the comparator's tail timing.
 
+Overstress at the tail turn-on and with RXEN low
+------------------------------------------------
+
+The overstress row allows 1.95 V between any two terminals, and at ff_hot the
+supply is 1.95 V, so every node next to a gate, well or diffusion on VDD must
+stay at or above VSS. On commit 249d8c2 the row read 2.707 V at ff_hot and
+1.9501 V at ss_cold. Two causes set it. The comparator's input pair pulls its
+drains below VSS each time the tail turns on, and with RXEN low the stack nodes
+of both rectifiers swing below VSS. Every run below is a one-off run on commit
+249d8c2 plus the change named, unless it is named as a ``signoff sim`` run.
+The kept comparator change is in commit b6dbfee.
+
+Comparator drains at the tail turn-on
+   When the tail switch turns on, the common source rises by about 1.2 V within
+   1 ns at ff, 70 C. The input pair draws part of its channel charge from its
+   drains, which the reset devices have just released, and the drains fall
+   until the reset devices' junctions catch them. The drains are now held by
+   their reset devices until the tail is on. Two inverters of L = 1 um delay the
+   release by about 1 ns, the drain reset devices are W = 1.5 um so that they
+   sink the channel charge with a small drop, and the tail gate's pull-down is
+   L = 3 um so that the common source rises over about 6 ns instead of 1 ns.
+
+   The attempts were run on the comparator and input mux alone, with both
+   inputs held by DC sources and a 1 MHz clock. Each entry is the lowest drain
+   voltage over a clock cycle with the inputs held at 0 V. Each attempt adds
+   one change to the one before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - ff_hot
+        - ss_cold
+      * - commit 249d8c2
+        - -0.733 V
+        - -0.248 V
+      * - 1, drain resets released by two L = 1 um inverters after the tail
+        - -0.158 V
+        - -0.035 V
+      * - 2, drain resets W = 1.5 um instead of 0.42 um
+        - -0.049 V
+        - -0.009 V
+      * - 3, tail gate pull-down L = 3 um instead of 0.15 um
+        - -0.0093 V
+        - -0.0023 V
+
+   Attempt 3 is kept. With the inputs held near 1.1 V, as the RXEN-high cases
+   of the overstress bench leave them, the channel forms later in the turn-on
+   and the drains still reach about -0.03 V at ff_hot. A release delay of
+   L = 0.7 um gave the same figures at 0 V and 0.45 V and saved 0.65 nW at tt,
+   but it left -0.107 V in the bench at ff_hot, so L = 1 um stays. A 20 fF
+   capacitor from the common source to each drain brought the dip at 0 V to
+   -0.46 mV, which still fails the row, and it was not taken.
+
+   Results of ``signoff sim`` on commit 249d8c2 plus attempt 3:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - commit 249d8c2
+        - plus attempt 3
+      * - overstress, comparator group, ff_hot
+        - 2.707 V
+        - 1.976 V
+      * - overstress, comparator group, ss_cold
+        - 1.782 V
+        - 1.508 V
+      * - overstress row, ff_hot
+        - 2.707 V
+        - 2.394 V (rectifier shunts, RXEN low)
+      * - overstress row, ss_cold
+        - 1.9501 V
+        - 1.9501 V (rectifier shunts, RXEN low)
+      * - resolve, ss_cold, 0 V / 0.45 V common mode
+        - 30.2 / 36.9 ns
+        - 40.0 / 46.9 ns
+      * - thr_a_mv, ss_cold, 0 V / 0.45 V
+        - 9.59 / 4.16 mV
+        - 10.28 / 4.16 mV
+      * - thr_b_mv, ss_cold, 0 V / 0.45 V
+        - -9.59 / -4.16 mV
+        - -10.28 / -4.16 mV
+      * - power, tt
+        - 34.70 nW
+        - 37.43 nW
+
+   The power rises by 2.7 nW, because the tail current runs into the held
+   drains for about 1 ns of every decision. This is within the 40 nW limit but
+   above the 37 nW budget.
+
+   The drains are still a few millivolts below VSS at the turn-on, so the
+   comparator alone would still miss the row at ff_hot. Two further dips lie
+   outside the bench's cases. With the clock stopped and RXEN low, the RF
+   ripple on the held inputs reaches the drains through the input pair and
+   takes them 0.4 to 1.6 mV below VSS. When the tail turns off with the inputs
+   held at 0 V, the held input falls to -0.15 V and a regeneration node to
+   -0.16 V at ff_hot on commit 249d8c2, and to -0.30 V and -0.19 V with
+   attempt 3, whose wider drain resets discharge the drains faster. The
+   overstress bench holds the inputs near 1.2 V whenever the clock runs, so it
+   does not see this turn-off dip.
+
+Rectifier nodes with RXEN low
+   With RXEN low and 2 V peak, each coupling capacitor (600 fF) drives its
+   diode node with most of the clamped tank swing, and the minimum shunts
+   (W = 0.42 um, several kilohms) do not hold it. The node swings about its
+   mean until a diode or a junction conducts, so every stage node reaches
+   -0.6 to -0.7 V, the wells follow through their junctions, and the shunt
+   gates ride 0.24 V above VDD. A node that returns to VSS through devices
+   alone and carries an RF swing must go below VSS, because its mean current is
+   zero. Keeping it at or above VSS needs a DC level above the remaining swing,
+   and that level must be stiff at RF.
+
+   The attempts were one-off runs of the overstress bench's 433 MHz case with
+   2 V peak and RXEN low, 2 us long. Each entry is the largest device voltage
+   over the run and the lowest node of the stacks.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - ff_hot
+        - ss_cold
+      * - commit 249d8c2
+        - 2.394 V, xrecta.xst2.p at -0.644 V
+        - 1.928 V, xrecta.xst2.p at -0.725 V
+      * - 1, every stage node shunted straight to VSS, shunts W = 4 um
+        - 2.224 V, xrecta.xst4.p at -0.318 V
+        - 1.909 V, xrecta.xst3.p at -0.494 V
+      * - 2, every stage node shunted to its own well, shunts W = 4 um
+        - 2.358 V, xrecta.xst4.p at -0.412 V, well A at -0.386 V
+        - 1.853 V, xrecta.xst4.p at -0.363 V
+      * - 3, every stage node shunted to a 0.6 V source, shunts W = 4 um
+        - 2.014 V, stacks at or above VSS
+        - 1.943 V, xrecta.xst1.p at -0.011 V
+
+   None is kept. Stiffer shunts to VSS still leave the diode nodes swinging
+   about 0.32 V each way at ff_hot, because 4 um shunts are not small beside
+   the 612 ohm of a coupling capacitor at 433 MHz. The well is held only by its
+   1.25 pF decoupling capacitor and swung from -0.39 to 0.80 V as soon as the
+   shunts fed it. A level of 0.6 V kept both stacks at or above VSS, but only as
+   an ideal source in a one-off run. It left the shunt gates 64 mV above VDD,
+   which sets 2.014 V, and it would leave both rectifier outputs at 0.6 V when
+   RXEN rises, above the comparator's input range. With 0.3 V the lowest node
+   was -0.067 V. A change that meets the row needs much less RF on the stack
+   with RXEN low, for example less coupling capacitance or a swing limited
+   before the coupling capacitors, together with a rest level above what
+   remains.
+
+   The RXEN-high cases add a third contributor at ff_hot. Their shunt group
+   reads 1.969 V at 433 MHz and 1.987 V at 915 MHz in the runs above, with and
+   without attempt 3, because the shunt gates' node is kicked below VSS (see
+   Overstress beyond 1.95 V).
+
+Transmit, then listen
+   ``make transmit-listen`` runs ``benches/transmit_listen.spice`` at tt and
+   ff_hot on the blocks the tank nodes reach, the rectifier bias included. A
+   433 MHz source that would drive tank A to 2 V peak runs from 0.2 us to about
+   4 us with RXEN low, and RXEN rises at 5 us. A 100 mV peak burst starts at
+   15 us, and the first decision after it falls at 20 us. A second run without
+   the transmitter is the reference.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt
+        - ff_hot
+      * - tank A peak during the transmitter
+        - 0.888 V
+        - 0.845 V
+      * - lowest well during the transmitter
+        - -0.142 V
+        - -0.136 V
+      * - wells when RXEN rises
+        - -0.021 V
+        - 0.342 V
+      * - well A / B at the burst, after the transmitter
+        - 0.0040 / 0.0036 V
+        - 0.461 / 0.461 V
+      * - well A / B at the burst, no transmitter
+        - 0.308 / 0.308 V
+        - 0.461 / 0.461 V
+      * - INA minus INB at the first decision, after the transmitter
+        - 6.12 mV
+        - 30.40 mV
+      * - INA minus INB at the first decision, no transmitter
+        - 9.96 mV
+        - 30.31 mV
+      * - burst amplitude at tank A
+        - 105.4 mV
+        - 105.5 mV
+
+   At tt the wells are still at VSS 10 us after RXEN rises, and the held
+   difference 5 us into the burst is 39% below that of a receiver that did
+   not transmit. At ff_hot the bias current restores the wells within the
+   first microseconds and the transmitter leaves no trace. The burst amplitude
+   comes from the ac gain and is 5% above the nominal 100 mV in both runs.
+
+   In a first version of the bench the transmitter stopped at the instant RXEN
+   rose. The tank then rang down into enabled rectifiers, and at tt RECT_A
+   stood 186 mV above VSS and 203 mV above RECT_B when the burst started. INA
+   minus INB was 210 mV at the first decision, which an A test takes as a wake.
+   At ff_hot the wells recovered to 0.461 V and the difference was 31.8 mV
+   against 30.3 mV without the transmitter.
+
+CPU time of the overstress bench
+   On commit 249d8c2 one ``signoff sim`` run took 15.7 CPU-minutes at ff_hot
+   and 11.1 at ss_cold, each corner alone. With attempt 3 both corners in one
+   run took 18.2 and 17.0 CPU-minutes in two runs (9.3 and 8.5 minutes of wall
+   time). The machine's load differed between the runs, so the change costs no
+   measurable CPU time. The transmit-then-listen bench took 5.2 CPU-minutes for
+   both corners.
+
 Input clamp
 -----------
 
