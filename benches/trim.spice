@@ -131,7 +131,7 @@ alter vrect_b dc = $&level_b
 * rxen rises 1 us into the high half of the edge at 15 us, so the decision
 * at 25 us is an a test and the one at 35 us a b test
 stop when time gt 16u
-tran 0.2u 1.02m
+tran 0.2u 1.04m
 delete all
 alter vrxen dc = $&supply
 
@@ -210,13 +210,14 @@ alter vrxen dc = 0
 
 * every later stop falls 1 us after a rising edge, or 3 us where rxen has been
 * low for 2 us; that pulse clears the latches and restarts the divider, so the
-* next decision is an a test
-let now = wakes_end + 2u
+* next decision is an a test. before the dec searches rxen stays low for a whole
+* period, because after a 2 us pulse there the first a search of one sample
+* (ss_cold, sample 21) settled on the wrong threshold
+let now = wakes_end + 10u
 stop when time gt $&now
 resume
 delete all
 alter vrxen dc = $&supply
-let now = wakes_end
 
 * four searches on dec, one decision each in turn: a at code 0, b at code 0,
 * a at the read code, b at the read code; rxen stays high, so a and b alternate

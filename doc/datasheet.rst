@@ -83,6 +83,13 @@ Operating conditions
 RXEN must be low while the supply ramps. Every latch and flip-flop then
 starts from its reset.
 
+After the chip's own transmitter has driven the tanks, RXEN must stay low
+until the tanks have rung down, at least 1 us. A tank that still rings when
+RXEN rises charges one rectifier by about 190 mV at tt, which the first test
+of that band takes as a wake (transmit-then-listen bench, design notes). At
+tt the wells then need more than 10 us to recover from the transmitter, and a
+burst in that time reaches the comparator about 40% weaker.
+
 Operation
 ---------
 

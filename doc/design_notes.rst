@@ -464,9 +464,19 @@ Trim searches spent most of the trim bench
    8 mV in 10 steps at code 0. Every search ends within 0.016 mV, against
    0.020 mV before. A 2 us RXEN pulse inside a period clears the latches
    before each wake trial, so the wake search takes 27 periods instead of 45,
-   and a sample simulates 1.02 ms. A threshold search that pins at an end of
+   and a sample simulates 1.04 ms. A threshold search that pins at an end of
    its window still withholds the row figures, while a pinned offset search
    withholds only the offsets, which no row judges.
+
+   The same 2 us pulse first also cleared the latches before the DEC
+   searches. In the clean-clone sign-off run of commit b6dbfee, sample 21
+   then read an A offset of 0.008 mV, and its A threshold search pinned, so
+   the four trim rows had no figure at that sample. The sample's deck with
+   the former bench read 2.885 mV and 15.56 mV. With RXEN low for a whole
+   period before the DEC searches, as before, the same deck read 2.883 mV
+   and 15.63 mV. The cause within the pulse was not found. The DEC searches
+   keep the whole-period clear, and the wake trials, whose thresholds agree
+   with the DEC ones at every sample of that run, keep the pulse.
 
    Single-bench runs at ss_cold, samples 1 to 4, two side by side, before
    (commit ce5366b) and after (commit f5bb400), gave the same codes and no
