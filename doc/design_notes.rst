@@ -451,6 +451,13 @@ Whole-circuit RF runs exceed the CI budget
    time). The sign-off run of commit 5fccb91, with the same benches, took
    82 minutes and 579 CPU-minutes, its wake B run at ff_hot 40 minutes.
 
+   The wake benches then moved to a listening receiver whose first rising
+   edge is a decision, which removed the 10 to 20 us that each wake run
+   simulated before the burst at a 1 ns step, and the RF benches moved to
+   KLU. With the shorter trim searches, the sign-off run of commit 61c0010
+   took 26 minutes and 175 CPU-minutes, its longest run a common-mode run of
+   8.9 minutes, and every wake run 2.4 to 5.7 minutes (README, CPU time).
+
 Trim searches spent most of the trim bench
    Each trim sample simulated 1.36 ms, and the 30 samples took 177
    CPU-minutes in the sign-off run of commit 5fccb91. About three quarters

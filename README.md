@@ -29,43 +29,52 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off run of commit 5fccb91 (`bash .ci/run`
-in a clean clone with an empty HOME, 8 cores, 2026-12-20), read from its
+The figures below come from the sign-off run of commit 61c0010 (`bash .ci/run`
+in a clean clone with an empty HOME, 8 cores, 2026-12-21), read from its
 report and run folders. Both configurations ended SIGNOFF OPEN, with every
 failure on `signoff/pending`. Every figure is from the schematic: transistors
 with junction areas and estimated wire loads. No figure is from an extracted
-layout or from the model yet.
+layout or from the model yet. The wake rows' held differences are read over
+the 0.1 us before the other test's decision, 9.8 us into the burst.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_a_typical, main_b_typical | at most 30 us | no crossing of 16 mV within the first period of the burst (RECT_A minus RECT_B at most 7.8 mV over 0.1 us within 10 us of a 433 MHz burst; RECT_B minus RECT_A at most 6.5 mV at 915 MHz), so no latency | tt | pending |
-| wake_a | at most 30 us | 24.0 us (crossing 4.0 us, decision 26 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
-| wake_b | at most 30 us | 24.8 us (crossing 4.8 us, decision 27 ns); no crossing within a period at tt and ss_cold | ff_hot, 1.5 V | pending |
+| main_a_typical | at most 30 us | no crossing of 16 mV, so no latency; 3.43 mV held at 237 mV common mode | tt | pending, out of reach |
+| main_b_typical | at most 30 us | no crossing of 16 mV, so no latency; 1.97 mV held at 236 mV common mode | tt | pending, out of reach |
+| wake_a | at most 30 us | 29.74 us at ff_hot (crossing 9.7 us, decision 35 ns); 3.31 mV held at tt and -0.82 mV at ss_cold, no crossing | every corner, 1.5 V | pending, out of reach |
+| wake_b | at most 30 us | no crossing at any corner; 13.76 mV held at ff_hot, 1.47 mV at tt, -3.30 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
 | only_a_typical, only_b_typical, only_a, only_b | 0 | 0 | every point | met |
 | disabled | 0 wakes | 0 | tt, ss_cold, ff_hot | met |
-| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 767 mV | tt, ss_cold, ff_hot | met |
-| trim_a | at most 3 mV | 1.08 mV (sample 14) | ss_cold, 30 samples | met |
-| trim_b | at most 3 mV | 1.04 mV (sample 13) | ss_cold, 30 samples | met |
-| resolve | at most 200 ns | 36.9 ns at 0.45 V (30.2 ns at 0 V) | ss_cold | met |
-| power | at most 40 nW | 34.7 nW (34.3 transistors, 0.36 library leakage) | tt | met |
+| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 858 mV | tt, ss_cold, ff_hot | met |
+| trim_a | at most 3 mV | 1.26 mV (sample 15) | ss_cold, 30 samples | met |
+| trim_b | at most 3 mV | 1.51 mV (sample 6) | ss_cold, 30 samples | met |
+| resolve | at most 200 ns | 46.9 ns at 0.45 V (40.0 ns at 0 V) | ss_cold | met |
+| power | at most 40 nW | 37.4 nW (37.1 transistors, 0.36 library leakage) | tt | met |
 | logic_reset | 0 | 0 | Icarus | met |
-| overstress (project) | at most 1.95 V | 1.9501 V at ss_cold, 2.707 V at ff_hot | ss_cold, ff_hot | pending |
-| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +4.16 mV at 0.45 V common mode (+9.6 mV at 0 V); six of nine points outside | ss_cold | pending |
+| overstress (project) | at most 1.95 V | 1.9501 V at ss_cold, 2.394 V at ff_hot | ss_cold, ff_hot | pending |
+| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +4.16 mV at 0.45 V common mode (+10.3 mV at 0 V); seven of nine points outside | ss_cold | pending |
 | dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 4.16 mV | ss_cold, 0.45 V | met |
-| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.95 mV at ff_hot; 1.28 mV at tt | tt, ff_hot, 30 samples | pending |
+| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.95 mV at ff_hot; 1.28 mV at tt, 1.19 mV at ss_cold | tt, ss_cold, ff_hot, 30 samples | pending |
 | reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start | tt, ss_cold, ff_hot | met |
 | enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
-| trim_wake_a (project) | at most 3 mV | 1.08 mV (sample 14) | ss_cold, 30 samples | met |
-| trim_wake_b (project) | at most 3 mV | 1.04 mV (sample 13) | ss_cold, 30 samples | met |
+| trim_wake_a (project) | at most 3 mV | 1.19 mV (sample 3) | ss_cold, 30 samples | met |
+| trim_wake_b (project) | at most 3 mV | 1.53 mV (sample 6) | ss_cold, 30 samples | met |
 | model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
 
+The four wake rows end in error in the report rather than as unmet rows
+recorded out of reach. `signoff` reads each `out_of_reach` entry of the
+locked limits as the path of a record file, and the locked entries are the
+records' text, so no record file is found. They stand on `signoff/pending`
+until the locked entries name record files.
+
 The untrimmed offset of the A test over the trim bench's 30 samples is
-+1.2 mV on average with 3.3 mV sigma (-3.8 to +8.1 mV) at ss_cold, so every
-sample trims within 1.1 mV. The stretch rows wake_a_60mv and wake_b_60mv
-print no latency, because at tt a 60 mV burst does not cross 16 mV within
-the first period. The comparator's own configuration
-(`signoff/comparator.toml`, kind analog) ends SIGNOFF OPEN: the comparator is
-not drawn yet, and its resolve row is met on the schematic.
++0.2 mV on average with 3.0 mV sigma (-3.6 to +5.7 mV) at ss_cold, so every
+sample trims within 1.6 mV. The stretch rows wake_a_60mv and wake_b_60mv
+print no latency, because at tt a 60 mV burst does not lift the held
+difference at all within the first period (-0.26 and -1.46 mV). The
+comparator's own configuration (`signoff/comparator.toml`, kind analog) ends
+SIGNOFF OPEN: the comparator is not drawn yet, and its resolve row is met on
+the schematic.
 
 The wake benches meet the burst with a receiver that has listened: RXEN is
 high from the operating point, both wakes are clear, and the wells and the
@@ -73,8 +82,8 @@ stack rest where the wells' junction current leaves them (wells at 390 mV and
 rectifier outputs at 229 mV at tt). The burst starts just after a decision of
 its own test, and the other test decides 9.8 us into it with RF present. The
 crossing of 16 mV is read on the held comparator inputs while the sampling
-switch is closed. At ff, 70 C, 1.5 V wake A crosses 9.7 us into the burst and
-wakes 29.7 us after it at the worst phase. Elsewhere the held difference stays
+switch is closed. At ff, 70 C, 1.5 V wake A crosses 9.7 us into the burst, a
+worst-phase latency of 29.7 us. Elsewhere the held difference stays
 below 16 mV within the first period, because the junction current that lifts
 the resting stack takes the upper stages' forward bias away. The four wake
 rows carry out_of_reach records in the locked limits, with four attempts
@@ -118,32 +127,31 @@ and awk from Debian.
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit 5fccb91, with eight runs
+Wall time of each run in the sign-off run of commit 61c0010, with eight runs
 side by side on 8 cores, one thread each, taken from the first and last file
 of each run folder. Every run was bounded by simulated time, not by a time
-limit. The whole `.ci/run` took 82 minutes.
+limit. The whole `.ci/run` took 26 minutes and 175 CPU-minutes, and its
+longest run was a common-mode run of 8.9 minutes.
 
 | configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 30 | 5 to 7 | 177 |
-| olowur | wake_b | 5 | 16 to 40 | 115 |
-| olowur | common_mode | 3 | 26 to 30 | 84 |
-| olowur | wake_a | 5 | 8 to 19 | 56 |
-| olowur | disabled | 3 | 15 to 19 | 52 |
-| olowur | overstress | 2 | 19 to 20 | 39 |
-| olowur | resolve | 9 | 4 | 35 |
-| comparator | resolve | 2 | 3 | 7 |
-| olowur | blocks | 3 | 2 | 7 |
-| olowur | rectifier_idle | 60 | under 1 | 6 |
-| olowur | reenable, power | 4 | under 1 | 2 |
-| | | | total | 579 |
+| olowur | trim | 30 | 1.6 to 1.8 | 52 |
+| olowur | wake_b | 5 | 5.0 to 5.7 | 26 |
+| olowur | common_mode | 3 | 7.5 to 8.9 | 25 |
+| olowur | resolve | 9 | 1.7 to 1.8 | 16 |
+| olowur | overstress | 2 | 7.8 to 7.9 | 16 |
+| olowur | wake_a | 5 | 2.4 to 5.2 | 15 |
+| olowur | disabled | 3 | 4.7 to 5.5 | 15 |
+| olowur | rectifier_idle | 90 | under 0.1 | 4 |
+| comparator | resolve | 2 | 1.8 | 4 |
+| olowur | blocks | 3 | 0.7 | 2 |
+| olowur | reenable, power | 4 | under 0.2 | 1 |
+| | | | total | 176 |
 
-The run takes nearly three times the 30 minutes that CI aims at, and its 579
-CPU-minutes are nearly three times the 200 CPU-minutes that a 2-core machine
-could finish within CI's limit. Both are unmet figures of the plan's budget
-(pending row cpu_budget). The whole-circuit RF runs cost most: the whole
-circuit takes about 110 s of CPU for each microsecond of 433 MHz and twice
-that at 915 MHz with eight runs side by side, because the logic and DAC
-devices, about three quarters of its transistors, are evaluated at every RF
-step. The 915 MHz run at ff_hot, whose difference crosses the threshold,
-runs on to the second B decision and takes 40 minutes.
+The run is within the plan's 60 minutes and 450 CPU-minutes for the whole
+`.ci/run` before the drawn comparator, the model and the flow are added, and
+within the 200 CPU-minutes that a 2-core machine could finish in CI's 120
+minutes. On 8 cores it is within the 30 minutes that CI aims at, and a
+2-core machine would take about 90 minutes. The wake runs start from a listening receiver, so they no longer
+simulate 10 to 20 us before the burst at a 1 ns step, and they end 0.2 us
+after the other test's decision unless the held difference has crossed.
