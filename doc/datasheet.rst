@@ -124,8 +124,10 @@ TEST is high.
 Results
 -------
 
-Figures from the sign-off run of commit 5fccb91 (``bash .ci/run`` in a clean
-clone). All are from the schematic.
+Figures from the sign-off run of commit 61c0010 (``bash .ci/run`` in a clean
+clone). All are from the schematic. The wake figures are for a receiver that
+has listened with RXEN high, and the held difference is read over the 0.1 us
+before the other test's decision, 9.8 us into the burst.
 
 .. list-table::
    :header-rows: 1
@@ -134,12 +136,13 @@ clone). All are from the schematic.
      - Value
      - Condition
    * - Wake latency, 100 mV peak, worst clock phase
-     - 24.0 us at 433 MHz (crossing 4.0 us), 24.8 us at 915 MHz (crossing
-       4.8 us)
+     - 29.7 us at 433 MHz (crossing 9.7 us); no crossing of 16 mV at
+       915 MHz (13.8 mV held)
      - ff, 1.5 V, 70 C, 100 kHz, codes at 8
    * - Wake latency, 100 mV peak
      - not met: no crossing of 16 mV within the first period of the burst,
-       either band
+       either band (held 3.4 mV at 433 MHz and 2.0 mV at 915 MHz at tt,
+       1.8 V; -0.8 and -3.3 mV at ss, 1.5 V, 0 C)
      - tt at 1.5 and 1.8 V, and ss, 1.5 V, 0 C
    * - Wrong wake during a burst
      - none
@@ -148,37 +151,39 @@ clone). All are from the schematic.
      - none
      - every corner
    * - Wakes with equal 100 mV peak 433 MHz tones on both inputs
-     - none over four decisions after 10 us (rectifier outputs up to 767 mV)
+     - none over four decisions after 10 us (rectifier outputs up to 858 mV)
      - every corner, codes at 8
    * - Wakes after RXEN low for one period, from WAKE_A set and A 100 mV
        above B
      - none over four decisions
      - every corner
    * - Supply power
-     - 34.7 nW (limit 40 nW)
+     - 37.4 nW (limit 40 nW)
      - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
    * - Comparator decision, 1 mV beyond threshold, code 31
-     - 36.9 ns at 0.45 V, 30.2 ns at 0 V common mode (limit 200 ns)
+     - 46.9 ns at 0.45 V, 40.0 ns at 0 V common mode (limit 200 ns)
      - ss, 1.5 V, 0 C
    * - Code-8 threshold of the A test
-     - +9.6 mV at 0 V, +6.6 mV at 0.2 V, +4.16 mV at 0.45 V common mode
+     - +10.3 mV at 0 V, +6.8 mV at 0.2 V, +4.16 mV at 0.45 V common mode
      - ss, 1.5 V, 0 C
    * - Trimmed threshold error
-     - A and B within 3 mV at all 30 samples (worst 1.08 mV for A, 1.04 mV
+     - A and B within 3 mV at all 30 samples (worst 1.26 mV for A, 1.51 mV
        for B)
      - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
    * - Untrimmed offset of the A test
-     - +1.2 mV mean, 3.3 mV sigma, -3.8 to +8.1 mV
+     - +0.2 mV mean, 3.0 mV sigma, -3.6 to +5.7 mV
      - ss, 1.5 V, 0 C, 30 samples
    * - Idle RECT_A minus RECT_B over mismatch
-     - 1.28 mV sigma at tt, 1.95 mV at ff, 1.95 V, 70 C
+     - 1.28 mV sigma at tt, 1.19 mV at ss, 0 C, 1.95 mV at ff, 1.95 V, 70 C
      - 30 samples
    * - Largest voltage across a device at the largest inputs
-     - 1.9501 V at ss, 2.707 V at ff (limit 1.95 V)
+     - 1.9501 V at ss, 2.394 V at ff (limit 1.95 V)
      - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
 
 The wake latency is the specification's main figure and is met at the fast
-corner alone. At tt a one-off run of the wake bench (commit 4117485) set
-WAKE_A at the first A decision, 19.8 us into a 433 MHz burst, with RECT_A
-minus RECT_B at 13.8 mV over the 0.2 us before it, so the receiver wakes,
-but the worst clock phase takes about 40 us.
+corner alone, for the 433 MHz band. A receiver that has listened rests with
+its stack lifted by the wells' junction current, so the upper stages keep
+little forward bias. At tt, 1.8 V a run on to the wake (``make wake-long``,
+commit ce5366b) set WAKE_A at the A decision 19.8 us into a 433 MHz burst and
+WAKE_B at the B decision 59.8 us into a 915 MHz burst, with 7.5 and 8.5 mV
+held, because the code-8 threshold at that common mode lies below 16 mV.
