@@ -13,7 +13,8 @@
 * listening receiver: rxen high from the operating point, so the wells and the stack rest
 * where their junction current leaves them. both wakes start clear, and the divider starts
 * enabled with the phase of the own test, so the first rising edge is a decision of that
-* test and the burst starts just after it
+* test and the burst starts just after it. the states are set by .ic, because at 1.5 V
+* gmin stepping drops a .nodeset and both wakes came out set
 .param rxen0=1 trxoff=1 trxen=2 tclk0=0.1u
 .param tburst={tclk0+0.2u}
 .param phase0={band ? 0 : 1}
@@ -50,8 +51,8 @@ cdphase dphase 0 5f
 
 * netlist saves, which reset keeps; a control-block save is dropped by reset and every
 * node is then kept, several GB for a run
-.save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.ina) v(xcore.inb) v(xcore.ck)
-.save v(xcore.rect_a) v(xcore.rect_b) v(xcore.well_a) v(xcore.phase) v(xcore.enable)
+.save v(tank_a) v(tank_b) v(wake_a) v(wake_b) v(xcore.ina) v(xcore.inb)
+.save v(xcore.rect_a) v(xcore.well_a)
 .control
 set num_threads=1
 set fb = "$&fin"
