@@ -99,7 +99,8 @@ make test       # the project's own tests: Icarus reset and directed benches, le
 make crossed    # each block's shortest bench at the crossed corners of corners/crossed.toml
 make wake-long  # both wake benches at tt on to the wake, at most 60 us of burst
 make transmit-listen  # a reply burst one period after a 2 V transmitter, tt and ff_hot
-bash .ci/run    # everything above except make crossed, wake-long and transmit-listen, as CI runs it
+make layout     # comparator layout in Magic with its DRC count and netgen LVS, under build/layout
+bash .ci/run    # everything above except make crossed, wake-long, transmit-listen and the layout, as CI runs it
 ```
 
 `signoff` is a tool that the project needs. It is installed on the project's
@@ -121,6 +122,7 @@ and awk from Debian.
 | `benches/` | ngspice testbenches, the dual-tank bench model and the receiver fixture |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `corners/` | the crossed corners for design runs, which CI does not run |
+| `layout/` | the comparator layout as a Magic script on the kit's device generators |
 | `scripts/` | synthesis and Liberty leakage, in Tcl |
 | `tests/` | Icarus benches and the test runner |
 | `doc/` | design review and design notes |
