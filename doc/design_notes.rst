@@ -1077,6 +1077,30 @@ CPU time of the overstress bench
    measurable CPU time. The transmit-then-listen bench took 5.2 CPU-minutes for
    both corners.
 
+Comparator layout
+-----------------
+
+``layout/comparator.tcl`` draws the comparator with its DACs, hold
+capacitors, footer and decision latch in Magic from the kit's device
+generators, taking every device's nets, W and L from
+``spice/comparator.spice``. The input pair is a two-by-two common centroid
+(a1 b1 over b2 a2) with a dummy at each end of both rows, the four hold
+capacitors sit over it in the same pattern, and the A and B DAC banks (31
+units each) mirror each other about the pair's centre line. ``make layout``
+on commit 0011dec reported no DRC error in Magic and a unique netgen match
+against the schematic without its wire-load capacitors and with the four
+dummies.
+
+This first cut is not yet in the sign-off. Its routing is not symmetric:
+every vertical metal4 line runs on the right of the block, so regen_a and
+regen_b, and the two drains, see different wire lengths. The DAC units are
+placed in bit order, not interleaved against gradients, and a routing
+channel splits the centroid vertically. The block is about 90 by 157 um,
+mostly routing. Until the routing is mirrored, the benches keep simulating
+the schematic with its wire-load estimates, because an extracted comparator
+with unequal regeneration loads would add an offset that the trim sees but
+the design does not have to carry.
+
 Input clamp
 -----------
 
@@ -1250,6 +1274,86 @@ unchanged by it and were not run again.
 
 Every decision stays within 40 ns, and the threshold still leaves its band
 at every crossed corner.
+
+Two more crossed corners were added, ff, 70 C, 1.5 V (ff_hot_low) and ss,
+0 C, 1.95 V (ss_cold_high). ``make crossed`` ran all six on the circuits of
+commit 61c0010, with the comparator's delayed drain release, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - ss_hot
+     - ff_cold
+     - sf_cold
+     - fs_cold
+     - ff_hot_low
+     - ss_cold_high
+   * - power
+     - 62.1 nW
+     - 30.6 nW
+     - 14.2 nW
+     - 104.6 nW
+     - 1396 nW
+     - 28.1 nW
+   * - blocks, false wakes
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - blocks, double toggles
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 2, slow-edge divider
+   * - reenable
+     - WAKE_A set at the start, no wake after RXEN returns
+     - as ss_hot
+     - as ss_hot
+     - as ss_hot
+     - as ss_hot
+     - as ss_hot
+   * - rectifier_idle, wells and outputs at rest
+     - 0.297 V, 260 mV
+     - 0.475 V, 225 mV
+     - 0.184 V, 14 mV
+     - 0.532 V, 357 mV
+     - 0.452 V, 354 mV
+     - 0.299 V, 195 mV
+   * - resolve, slowest decision
+     - 26.4 ns
+     - 34.1 ns
+     - 46.7 ns
+     - 36.8 ns
+     - 38.6 ns
+     - not run
+   * - resolve, code-8 A threshold at 0, 0.2 and 0.45 V
+     - 19.2, 14.5, 10.4 mV
+     - 13.1, 9.3, 6.1 mV
+     - 9.0, 5.8, 3.3 mV
+     - 14.6, 10.5, 7.1 mV
+     - 14.9, 11.0, 7.5 mV
+     - not run
+
+Three things failed there. At ss, 0 C, 1.95 V the second phase divider of
+the blocks bench, which is driven by a clock with slow edges, toggled twice
+on two edges, so its edges no longer match the fast divider's
+(slow_edges_match 0). The divider driven by the sharp clock, the wake path
+and the enable sequences stayed right. The clock input's hysteresis does not
+square a slow edge at the highest supply and lowest temperature, which is
+the failure met before at ss, 0 C (Divider double-toggled on a slow clock
+edge). It is not mended yet and stands on the pending list as
+crossed_slow_clock. Second, the supply power, whose limit applies at tt
+only, reaches 1.40 uW at ff, 70 C, 1.5 V, and a single-bench run of the
+power bench at the locked ff_hot corner read 2.34 uW at 1.95 V, the same as
+on commit f5bb400 before the comparator change (2.34 uW). Third, the code-8
+threshold leaves its band as at every corner. The resolve runs of
+ss_cold_high did not finish before this record was written and are not
+quoted.
 
 Comparator
 ----------
