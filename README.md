@@ -73,8 +73,10 @@ sample trims within 1.6 mV. The stretch rows wake_a_60mv and wake_b_60mv
 print no latency, because at tt a 60 mV burst does not lift the held
 difference at all within the first period (-0.26 and -1.46 mV). The
 comparator's own configuration (`signoff/comparator.toml`, kind analog) ends
-SIGNOFF OPEN: the comparator is not drawn yet, and its resolve row is met on
-the schematic.
+SIGNOFF OPEN, with its resolve row met on the schematic. A first-cut layout
+of the comparator (`make layout`, no DRC error in Magic and a netgen match)
+is not given to the sign-off yet, because its routing is not mirrored
+between the two regeneration nodes.
 
 The wake benches meet the burst with a receiver that has listened: RXEN is
 high from the operating point, both wakes are clear, and the wells and the
