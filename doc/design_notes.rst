@@ -456,7 +456,9 @@ Whole-circuit RF runs exceed the CI budget
    simulated before the burst at a 1 ns step, and the RF benches moved to
    KLU. With the shorter trim searches, the sign-off run of commit 61c0010
    took 26 minutes and 175 CPU-minutes, its longest run a common-mode run of
-   8.9 minutes, and every wake run 2.4 to 5.7 minutes (README, CPU time).
+   8.9 minutes, and every wake run 2.4 to 5.7 minutes. The run of commit
+   d985865, with the same benches and figures, took 34 minutes and 226
+   CPU-minutes (README, CPU time).
 
 Trim searches spent most of the trim bench
    Each trim sample simulated 1.36 ms, and the 30 samples took 177

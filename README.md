@@ -131,31 +131,35 @@ and awk from Debian.
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit 61c0010, with eight runs
-side by side on 8 cores, one thread each, taken from the first and last file
-of each run folder. Every run was bounded by simulated time, not by a time
-limit. The whole `.ci/run` took 26 minutes and 175 CPU-minutes, and its
-longest run was a common-mode run of 8.9 minutes.
+Wall time of each run in the sign-off run of commit d985865, the last whole
+run, with eight runs side by side on 8 cores, one thread each, taken from the
+first and last file of each run folder. Every run was bounded by simulated
+time, not by a time limit. The whole `.ci/run` took 34 minutes and 226
+CPU-minutes, and its longest run was a common-mode run of 11.9 minutes. The
+run of commit 61c0010, with the same benches and the same figures, took 26
+minutes and 175 CPU-minutes, so the machine's speed varies by about a third
+between runs.
 
 | configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 30 | 1.6 to 1.8 | 52 |
-| olowur | wake_b | 5 | 5.0 to 5.7 | 26 |
-| olowur | common_mode | 3 | 7.5 to 8.9 | 25 |
-| olowur | resolve | 9 | 1.7 to 1.8 | 16 |
-| olowur | overstress | 2 | 7.8 to 7.9 | 16 |
-| olowur | wake_a | 5 | 2.4 to 5.2 | 15 |
-| olowur | disabled | 3 | 4.7 to 5.5 | 15 |
-| olowur | rectifier_idle | 90 | under 0.1 | 4 |
-| comparator | resolve | 2 | 1.8 | 4 |
-| olowur | blocks | 3 | 0.7 | 2 |
-| olowur | reenable, power | 4 | under 0.2 | 1 |
-| | | | total | 176 |
+| olowur | trim | 30 | 1.8 to 2.9 | 66 |
+| olowur | common_mode | 3 | 10.0 to 11.9 | 33 |
+| olowur | wake_b | 5 | 6.0 to 7.1 | 33 |
+| olowur | disabled | 3 | 6.6 to 8.0 | 22 |
+| olowur | overstress | 2 | 10.6 to 10.8 | 21 |
+| olowur | resolve | 9 | 2.0 to 2.5 | 20 |
+| olowur | wake_a | 5 | 2.9 to 6.3 | 18 |
+| comparator | resolve | 2 | 2.3 to 2.4 | 5 |
+| olowur | rectifier_idle | 90 | under 0.1 | 5 |
+| olowur | blocks | 3 | 1.0 to 1.1 | 3 |
+| olowur | reenable, power | 4 | under 0.3 | 1 |
+| | | | total | 226 |
 
 The run is within the plan's 60 minutes and 450 CPU-minutes for the whole
-`.ci/run` before the drawn comparator, the model and the flow are added, and
-within the 200 CPU-minutes that a 2-core machine could finish in CI's 120
-minutes. On 8 cores it is within the 30 minutes that CI aims at, and a
-2-core machine would take about 90 minutes. The wake runs start from a listening receiver, so they no longer
-simulate 10 to 20 us before the burst at a 1 ns step, and they end 0.2 us
-after the other test's decision unless the held difference has crossed.
+`.ci/run` before the drawn comparator, the model and the flow are added. On
+8 cores it stays near the 30 minutes that CI aims at. A 2-core machine would
+take about 90 to 115 minutes, close to CI's 120, so the parts still to come
+do not fit on such a machine without further cuts. The wake runs start from
+a listening receiver, so they no longer simulate 10 to 20 us before the
+burst at a 1 ns step, and they end 0.2 us after the other test's decision
+unless the held difference has crossed.
