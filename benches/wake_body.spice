@@ -138,6 +138,13 @@ if long_us = 0 and t_cross gt 0 and ended lt tlast - 1n
   resume
 end
 
+* the held difference again, over the whole run after a resume
+if band = 0
+  let diff = v(xcore.ina) - v(xcore.inb)
+else
+  let diff = v(xcore.inb) - v(xcore.ina)
+end
+
 * the listening state at the burst: well and rectifier levels
 meas tran well_at_burst find v(xcore.well_a) at=$&tburst
 meas tran rect_a_at_burst find v(xcore.rect_a) at=$&tburst
