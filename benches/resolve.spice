@@ -159,7 +159,8 @@ let rest_a = v(outa)[length(v(outa))-1]
 set peak = $&peak_a
 set late = $&late_a
 set rest = $&rest_a
-let delay_a = 0
+* a test with no flag in the 500 ns high half takes the whole half as its delay
+let delay_a = 500e-9
 let kick_flag_a = 0
 let kick_end_a = 0
 let hold_gain_a = 0
@@ -206,7 +207,7 @@ let rest_b = v(outb)[length(v(outb))-1]
 set peak = $&peak_b
 set late = $&late_b
 set rest = $&rest_b
-let delay_b = 0
+let delay_b = 500e-9
 let kick_flag_b = 0
 let kick_end_b = 0
 let hold_gain_b = 0
@@ -303,13 +304,13 @@ let kick_uv = abs($kick)*1e6
 let kick_common_mv = $common*1e3
 let reset_leak_pa = -$leakage*1e12
 let dec_held = held
+if delay_a_ns > delay_b_ns
+  let delay_ns = delay_a_ns
+else
+  let delay_ns = delay_b_ns
+end
+print delay_ns delay_a_ns delay_b_ns
 if valid > 0
-  if delay_a_ns > delay_b_ns
-    let delay_ns = delay_a_ns
-  else
-    let delay_ns = delay_b_ns
-  end
-  print delay_ns delay_a_ns delay_b_ns
   print kick_flag_a_uv kick_end_a_uv kick_flag_b_uv kick_end_b_uv hold_gain_a hold_gain_b
   print thr_a_mv thr_b_mv thr_a31_mv thr_b31_mv step_1_mv step_16_mv step_31_mv
 end

@@ -164,25 +164,4 @@ xdec_n_p2 dec_n DEC dec_n_mid VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.121
 xdec_n_n1 dec_n OUTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdec_n_n2 dec_n DEC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* wire load estimates
-cwire_ck_n ck_n VSS 0.5f
-cwire_ck_late ck_late VSS 0.5f
-cwire_tail_n tail_n VSS 2f
-cwire_tail_gate_stack tail_gate_stack VSS 0.5f
-cwire_tail_p tail_p VSS 0.5f
-cwire_drain_reset drain_reset VSS 1f
-cwire_common common VSS 2f
-cwire_drain_a drain_a VSS 1f
-cwire_drain_b drain_b VSS 1f
-cwire_regen_a regen_a VSS 2f
-cwire_regen_b regen_b VSS 2f
-cwire_latch_source latch_source VSS 1f
-cwire_high_a_n high_a_n VSS 0.5f
-cwire_high_b_n high_b_n VSS 0.5f
-cwire_flag_a_mid flag_a_mid VSS 0.5f
-cwire_flag_b_mid flag_b_mid VSS 0.5f
-cwire_dec_mid dec_mid VSS 0.5f
-cwire_dec_n_mid dec_n_mid VSS 0.5f
-cwire_dec_n dec_n VSS 1f
-
 .ends comparator
