@@ -30,7 +30,10 @@ xstore_a switch_a 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xstore_b switch_b 0 sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * input mux on its rectifier path, opening while ck is high; the zero-volt
-* sources read the current that the rectifier delivers through it
+* sources read the current that the rectifier delivers through it. the
+* comparator's own configuration takes the mux as part of this fixture, the
+* receiver's configuration as one of its blocks
+.include ../spice/input_mux.spice
 vsense_a switch_a mux_a dc 0
 vsense_b switch_b mux_b dc 0
 xmux mux_a mux_b 0 0 0 ck ina inb load_vdd 0 input_mux

@@ -1085,23 +1085,119 @@ Comparator layout
 ``layout/comparator.tcl`` draws the comparator with its DACs, hold
 capacitors, footer and decision latch in Magic from the kit's device
 generators, taking every device's nets, W and L from
-``spice/comparator.spice``. The input pair is a two-by-two common centroid
-(a1 b1 over b2 a2) with a dummy at each end of both rows, the four hold
-capacitors sit over it in the same pattern, and the A and B DAC banks (31
-units each) mirror each other about the pair's centre line. ``make layout``
-on commit 0011dec reported no DRC error in Magic and a unique netgen match
-against the schematic without its wire-load capacitors and with the four
-dummies.
+``spice/comparator.spice``; ``make layout`` writes
+``build/layout/comparator.gds``. ``signoff/comparator.toml`` runs the kit's
+DRC decks, LVS and the extraction on it, and both configurations simulate
+the extracted comparator (capacitance only). The drawing as it stands:
 
-This first cut is not yet in the sign-off. Its routing is not symmetric:
-every vertical metal4 line runs on the right of the block, so regen_a and
-regen_b, and the two drains, see different wire lengths. The DAC units are
-placed in bit order, not interleaved against gradients, and a routing
-channel splits the centroid vertically. The block is about 90 by 157 um,
-mostly routing. Until the routing is mirrored, the benches keep simulating
-the schematic with its wire-load estimates, because an extracted comparator
-with unequal regeneration loads would add an offset that the trim sees but
-the design does not have to carry.
+- Devices stand bare side by side. Only the two devices at the ends of each
+  row keep a guard ring, which ties the substrate or the row's nwell to its
+  supply, and each row of pfets sits in one nwell.
+- Rows from the bottom: the clock and decision logic (pfets, then nfets),
+  with the shared clock inverters and the drain-reset release chain on the
+  axis and the decision latch's halves, driven by OUTA and OUTB, on their own
+  sides; the latch nfets; the load pfets; the cross pair with the A and B DAC
+  banks beside it; the input pair as a1 b1 over b2 a2 with a dummy at each
+  end, and the four hold capacitors over it in the same pattern.
+- Each DAC bit is one fingered device (16, 8, 4, 2 and 1 fingers) whose
+  extraction merges back into the schematic's parallel units, with a poly
+  strap over every finger and a metal1 strap over every contact column; the
+  smallest bits stand next to the cross pair, and the B bank mirrors the A
+  bank.
+- Sources and drains drop on metal2 to the channel below their row and gates
+  to the channel above, onto metal3 tracks; metal4 trunks join a net's
+  tracks. The right half mirrors the left: devices right of the axis are
+  flipped, partners' trunks stand at -x and +x, each half channel orders its
+  tracks symmetrically about one shared net and takes that order or its
+  reverse so that partners' summed drop lengths stay equal, the shared
+  switching nets' trunks stand next to the axis, and the pair's common source
+  has twin trunks.
+
+The comparator configuration's run on commit 7fd1002 with the resolve bench of
+the commit after it (``signoff run signoff/comparator.toml``): no DRC
+violation, LVS match, 459.9 fF of wiring, 6204 um2, resolve 84.2 ns at 0.45 V
+and 70.0 ns at 0 V common mode (ss_cold, limit 200 ns), and the layout fault
+caught by LVS.
+
+Routing channels carried most of the wiring
+   The first cut (commit 0011dec, each device in its own guard ring, every
+   trunk beside the block) extracted 932 fF of wiring, 95 fF on regen_a and
+   105 fF on regen_b. Its resolve run at ss_cold, 0.45 V gave 164 ns
+   against 46.9 ns on the schematic with wire-load estimates, and the power
+   bench at tt gave 51.4 nW against 37.4 nW (single-bench runs on a working
+   copy of that drawing). The ten to twenty tracks of each channel and trunks
+   the height of the block set most of it, not the devices. Bare devices,
+   trunks near the middle of their nets' tracks, fingered DAC bits beside the
+   cross pair and the logic rows at the bottom brought the wiring to 460 fF
+   and the regeneration nodes to about 47 fF each.
+
+Unequal wiring moved the threshold
+   Drawings on the way, mirrored in part, put the code-8 thresholds at tt,
+   0.2 V up to about 8 mV off centre (+15.66 and +0.97 mV), and one of them
+   kicked the held inputs by 7.3 mV per decision at ss, 0 C. The wiring alone
+   did it: on one such drawing (+14.34 and -0.28 mV) the same extracted
+   devices without their wiring gave +12.78 and -12.78 mV. Removing one group
+   of nets' wiring at a time in a two-threshold copy of the resolve bench
+   (tt, 0.2 V) showed where its offset came from: the detectors' and flags'
+   nets 5.4 mV of it, the regeneration nodes 4.4 mV and the tail gate
+   3.3 mV. Causes: shared
+   switching nets (tail_n, drain_reset, common) had their single trunks on
+   one side, so their tracks ran alongside one half only; b nets' tracks
+   stood farther from their rows than a nets', so their drops were longer;
+   the right-hand hold capacitors and transistors were not flipped. The
+   mirrored drawing above gives +7.59 and -7.41 mV (offset +0.09 mV) at tt,
+   0.2 V and +3.16 and -1.97 mV at ss_cold, 0.45 V, with 0.4 mV of kick on
+   the held inputs per decision and 1.1 to 3.4 uV of drift per decision into
+   a rectifier-like source (single-bench resolve runs on commit 7fd1002).
+
+The wiring dilutes the DAC
+   Each DAC unit moves the regeneration node's capacitance by as much as on
+   the schematic, but the node now carries about 47 fF more, so a code step
+   moves the threshold less. At tt, 0.2 V code 31 sits at
+   28.6 mV against 48.2 mV for the same devices without wiring; at ss_cold,
+   0.45 V code 8 gives 3.16 mV against 4.16 mV on the schematic with wire
+   estimates, so the dac_polarity rows (at least 4 mV) now miss there and
+   stand on pending. The DAC units need resizing against the extracted load,
+   together with the code-8 threshold band that the threshold rows already
+   miss.
+
+Power over its limit with the drawn comparator
+   The power bench at tt gives 49.0 nW with the drawn comparator (commit
+   7fd1002; 36.9 nW for the drawn devices of an earlier drawing without their
+   wiring)
+   against 40 nW. Removing one group's wiring at a time from the extraction
+   (power bench at tt on a working copy that gave 48.1 nW) cut the figure by
+   5.9 nW for the tail gate, tail_p, drain_reset and the tail-gate stack
+   together (3.6 nW of it drain_reset, 2.7 nW tail_p), 2.3 nW for the
+   regeneration nodes, 1.8 nW for the drains and the common source, 1.5 nW
+   for the detector and flag nets and 0.9 nW for the clock nets. The slow
+   nets dominate: the release chain's L = 1 um inverters and the L = 3 um
+   tail-gate stack were sized for a few femtofarads of wire, and with the
+   drawn 13 to 22 fF the delay from the tail gate to the drain resets' release
+   grows from 2.6 to 6.1 ns, while the tail already conducts into the drain
+   resets. Three layout attempts, each a single power run at tt: the first
+   cut, 51.4 nW; bare devices with trunks at their nets' middles, 51.9 nW;
+   logic rows at the bottom, the DAC beside the cross pair, 1 um channel
+   margins and a strap per DAC bit, 47.4 nW (the mirroring then cost 1.6 nW).
+   Resizing the release chain on a partly mirrored drawing (47.8 nW),
+   outside the repository: the first release inverter at L = 0.5 um, 46.3 nW; both at
+   L = 0.5 um, 46.1 nW; both at L = 0.35 um, 45.4 nW; both at L = 0.5 um with
+   the tail-gate stack at L = 1.5 um, 45.1 nW (delay 2.8 ns).
+   None was kept, because none meets the row and each moves the tail
+   turn-on that the overstress fix set. The row stays pending: the block
+   needs a hand-drawn core with shared diffusions and local metal1 for the
+   slow nets, or a release chain and tail gate that do not depend on their
+   load.
+
+The power row no longer sees the tail fault
+   The planted fault ``tail_on_in_reset`` aimed at the power row, which now
+   fails without it. Under the fault the comparator raises no flag at 1 mV
+   beyond its threshold, and the resolve bench printed no delay then, so the
+   resolve row read "not measured". The bench now takes the whole 500 ns
+   high half as the delay of a test that raises no flag, and the fault aims
+   at the resolve row (500 ns against 200 ns in a single-bench run of the
+   faulted copy). Its build remakes the layout, because the drawing takes its
+   nets from the schematic.
 
 Input clamp
 -----------

@@ -95,14 +95,15 @@ figures. `make wake-long` runs both bands at tt on to the wake.
 ## Commands
 
 ```
-make            # sequencer for co-simulation, synthesis and library leakage
+make            # sequencer for co-simulation, synthesis and library leakage, comparator layout
 make signoff    # signoff run signoff/olowur.toml
 make test       # the project's own tests: Icarus reset and directed benches, leakage sum
 make crossed    # each block's shortest bench at the crossed corners of corners/crossed.toml
 make wake-long  # both wake benches at tt on to the wake, at most 60 us of burst
 make transmit-listen  # a reply burst one period after a 2 V transmitter, tt and ff_hot
-make layout     # comparator layout in Magic with its DRC count and netgen LVS, under build/layout
-bash .ci/run    # everything above except make crossed, wake-long, transmit-listen and the layout, as CI runs it
+make layout     # comparator layout drawn in Magic, build/layout/comparator.gds
+make layout-png # doc/comparator_layout.png from that layout (needs xvfb-run)
+bash .ci/run    # everything above except make crossed, wake-long, transmit-listen and layout-png, as CI runs it
 ```
 
 `signoff` is a tool that the project needs. It is installed on the project's
@@ -112,7 +113,7 @@ failed stands in `signoff/pending`, which CI prints. While designing, one bench
 runs at one corner with `signoff sim signoff/olowur.toml BENCH --corner tt`.
 
 The EDA tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys with
-read_slang, and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, Tcl
+read_slang, Magic 8.3, and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, Tcl
 and awk from Debian.
 
 ## Layout of the repository
@@ -125,9 +126,9 @@ and awk from Debian.
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `corners/` | the crossed corners for design runs, which CI does not run |
 | `layout/` | the comparator layout as a Magic script on the kit's device generators |
-| `scripts/` | synthesis and Liberty leakage, in Tcl |
+| `scripts/` | synthesis and Liberty leakage, the layout picture and its PNG writer, in Tcl |
 | `tests/` | Icarus benches and the test runner |
-| `doc/` | design review and design notes |
+| `doc/` | datasheet, design review, design notes and the layout picture |
 
 ## CPU time
 
