@@ -6,6 +6,10 @@ OLOWUR overstress bench: the blocks on the tank nodes at the largest inputs
 * the points that the truncation control asks for
 .options trtol=1e4
 .param amp=1 fin=433e6 rxen_on=1
+* only_case runs one of the four cases below, 0 runs them all; the sign-off
+* runs each case apart, so the four share the cores
+.param only_case=0
+.csparam only_case={only_case}
 
 vdd vdd 0 {vdd}
 
@@ -57,7 +61,11 @@ let worst = 0
 
 * 1 V peak with RXEN high and 2 V peak with RXEN low, at each band
 * with RXEN high the stack charges for several microseconds, so those runs are longer
-foreach case 1 2 3 4
+set cases = ( 1 2 3 4 )
+if only_case > 0
+  set cases = "$&only_case"
+end
+foreach case $cases
   set fb = 433e6
   set node = tank_a
   set vwant = 1

@@ -94,8 +94,10 @@ cload_a outa 0 2f
 cload_b outb 0 2f
 cload_dec dec 0 2f
 
-* gear and a tight reltol, because trapezoidal ringing on the held inputs reaches 0.2 mV
-.options method=gear reltol=1e-4
+* gear and a tight reltol, because trapezoidal ringing on the held inputs reaches 0.2 mV;
+* klu, because the drawn comparator's coupling capacitors fill the matrix (5% less CPU,
+* the same figures in a run of sign-off 477bcd1's ss_cold, 0.45 V folder)
+.options method=gear reltol=1e-4 klu
 .ic v(dec)=0
 .nodeset v(dec)=0
 

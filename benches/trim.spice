@@ -2,6 +2,10 @@ trim: sequencer search in d_cosim around the mux, comparator, divider, code sele
 
 .param vcm=0.1
 
+* klu, because the drawn comparator's coupling capacitors fill the matrix (14% less CPU,
+* the same figures in a run of sign-off 477bcd1's ss_cold sample 1 folder)
+.options klu
+
 vsupply vdd 0 {vdd}
 
 * blocks as wired in the core, rectifiers left out

@@ -17,9 +17,10 @@ at 1.8 V in a one-off run of both rectifiers and the bias on commit 51c11aa). A 
 standard-vt diode each way on each tank node holds the largest inputs below
 1 V peak.
 
-Every figure below is from the schematic (transistor level, with junction
-areas and estimated wire loads) unless it says otherwise. No figure comes
-from an extracted layout yet, and the real-number model is not built yet.
+Every figure below is from transistor-level simulation with the comparator
+drawn and extracted (its wiring capacitance included) and the other blocks as
+schematics with junction areas, unless it says otherwise. The real-number
+model is not built yet.
 
 Ports
 -----
@@ -124,8 +125,8 @@ TEST is high.
 Results
 -------
 
-Figures from the sign-off run of commit 61c0010 (``bash .ci/run`` in a clean
-clone). All are from the schematic. The wake figures are for a receiver that
+Figures from the sign-off run of commit RUNCOMMIT (``bash .ci/run`` in a clean
+clone), with the drawn comparator. The wake figures are for a receiver that
 has listened with RXEN high, and the held difference is read over the 0.1 us
 before the other test's decision, 9.8 us into the burst.
 
@@ -135,55 +136,78 @@ before the other test's decision, 9.8 us into the burst.
    * - Quantity
      - Value
      - Condition
-   * - Wake latency, 100 mV peak, worst clock phase
-     - 29.7 us at 433 MHz (crossing 9.7 us); no crossing of 16 mV at
-       915 MHz (13.8 mV held)
-     - ff, 1.5 V, 70 C, 100 kHz, codes at 8
    * - Wake latency, 100 mV peak
      - not met: no crossing of 16 mV within the first period of the burst,
-       either band (held 3.4 mV at 433 MHz and 2.0 mV at 915 MHz at tt,
-       1.8 V; -0.8 and -3.3 mV at ss, 1.5 V, 0 C)
-     - tt at 1.5 and 1.8 V, and ss, 1.5 V, 0 C
+       either band, at any corner (held 15.25 mV at 433 MHz and 12.57 mV at
+       915 MHz at ff, 1.5 V, 70 C; 3.12 and 0.79 mV at tt, 1.8 V; -0.92 and
+       -2.99 mV at ss, 1.5 V, 0 C)
+     - every corner, 100 kHz, codes at 8
    * - Wrong wake during a burst
-     - none
+     - none, except WAKE_A during a 915 MHz burst at ss, 1.5 V, 0 C
      - every corner, both bands
    * - Wakes with RXEN low, 100 mV peak 433 MHz
      - none
      - every corner
    * - Wakes with equal 100 mV peak 433 MHz tones on both inputs
-     - none over four decisions after 10 us (rectifier outputs up to 858 mV)
+     - none over four decisions after 10 us
      - every corner, codes at 8
    * - Wakes after RXEN low for one period, from WAKE_A set and A 100 mV
        above B
      - none over four decisions
      - every corner
    * - Supply power
-     - 37.4 nW (limit 40 nW)
+     - 49.04 nW (limit 40 nW; 37.4 nW on the schematic with estimated wire
+       loads)
      - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
    * - Comparator decision, 1 mV beyond threshold, code 31
-     - 46.9 ns at 0.45 V, 40.0 ns at 0 V common mode (limit 200 ns)
+     - 84.2 ns at 0.45 V, 70.0 ns at 0 V common mode (limit 200 ns)
      - ss, 1.5 V, 0 C
    * - Code-8 threshold of the A test
-     - +10.3 mV at 0 V, +6.8 mV at 0.2 V, +4.16 mV at 0.45 V common mode
-     - ss, 1.5 V, 0 C
+     - +5.09 mV at 0 V, +4.22 mV at 0.2 V, +3.16 mV at 0.45 V common mode
+       (ss, 0 C); +9.34 to +5.91 mV at tt; +11.22 to +7.66 mV at ff, 70 C
+     - 0, 0.2 and 0.45 V common mode
    * - Trimmed threshold error
-     - A and B within 3 mV at all 30 samples (worst 1.26 mV for A, 1.51 mV
-       for B)
+     - within 3 mV at 28 of 30 samples for A (sample 9 at 3.76 mV) and 29
+       of 30 for B (worst 2.10 mV); sample 30 reaches code 31 without the
+       wanted threshold
      - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
-   * - Untrimmed offset of the A test
-     - +0.2 mV mean, 3.0 mV sigma, -3.6 to +5.7 mV
-     - ss, 1.5 V, 0 C, 30 samples
    * - Idle RECT_A minus RECT_B over mismatch
-     - 1.28 mV sigma at tt, 1.19 mV at ss, 0 C, 1.95 mV at ff, 1.95 V, 70 C
+     - 1.27 mV sigma at tt, 1.19 mV at ss, 0 C, 1.94 mV at ff, 1.95 V, 70 C
      - 30 samples
    * - Largest voltage across a device at the largest inputs
-     - 1.9501 V at ss, 2.394 V at ff (limit 1.95 V)
+     - 1.9498 V at ss, 2.395 V at ff (limit 1.95 V)
      - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
 
-The wake latency is the specification's main figure and is met at the fast
-corner alone, for the 433 MHz band. A receiver that has listened rests with
-its stack lifted by the wells' junction current, so the upper stages keep
-little forward bias. At tt, 1.8 V a run on to the wake (``make wake-long``,
-commit ce5366b) set WAKE_A at the A decision 19.8 us into a 433 MHz burst and
-WAKE_B at the B decision 59.8 us into a 915 MHz burst, with 7.5 and 8.5 mV
-held, because the code-8 threshold at that common mode lies below 16 mV.
+The wake latency is the specification's main figure and is not met. On the
+schematic (sign-off run of commit 61c0010) wake A crossed at ff, 1.5 V,
+70 C, 29.7 us at the worst clock phase; with the drawn comparator it holds
+15.25 mV there and does not cross within the first period. A receiver that
+has listened rests with its stack lifted by the wells' junction current, so
+the upper stages keep little forward bias. At tt, 1.8 V a run on to the wake
+on the schematic (``make wake-long``, commit ce5366b) set WAKE_A at the A
+decision 19.8 us into a 433 MHz burst and WAKE_B at the B decision 59.8 us
+into a 915 MHz burst, with 7.5 and 8.5 mV held, because the code-8 threshold
+at that common mode lies below 16 mV.
+
+The drawn comparator's wiring raised the supply power over its limit and
+diluted the DAC step, which lowered the code-8 thresholds, left the trim
+short of one sample's offset at ss, 0 C and let a 915 MHz burst set WAKE_A
+there; ``doc/design_notes.rst`` (Comparator layout) has the causes and the
+next steps.
+
+Comparator layout
+-----------------
+
+.. image:: comparator_layout.png
+   :width: 40%
+
+The comparator with its DACs, hold capacitors, footer and decision latch is
+drawn in Magic from the kit's device generators (``make layout``; the
+picture is made by ``make layout-png``). From the bottom: the clock and
+decision logic, the latch nfets, the load pfets, the cross pair with the A
+and B DAC banks beside it, and the input pair as a1 b1 over b2 a2 with
+dummies and the four hold capacitors over it. The right half mirrors the
+left. The block is 6204 um2 with 459.9 fF of extracted wiring; Magic's and
+the kit's KLayout DRC find no violation, and LVS matches the schematic
+(``signoff run signoff/comparator.toml`` on commit 477bcd1). Every figure in
+the results above from that commit on simulates this extracted comparator.

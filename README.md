@@ -29,37 +29,60 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off run of commit 61c0010 (`bash .ci/run`
+The figures below come from the sign-off run of commit RUNCOMMIT (`bash .ci/run`
 in a clean clone with an empty HOME, 8 cores, 2026-12-21), read from its
-report and run folders. Both configurations ended SIGNOFF OPEN, with every
-failure on `signoff/pending`. Every figure is from the schematic: transistors
-with junction areas and estimated wire loads. No figure is from an extracted
-layout or from the model yet. The wake rows' held differences are read over
-the 0.1 us before the other test's decision, 9.8 us into the burst.
+report and run folders. Both configurations ended as the table says, with
+every failure on `signoff/pending`. The comparator in every figure is the
+drawn one (`layout/comparator.tcl`), extracted by Magic with its wiring
+capacitance; the other blocks are schematics, transistors with junction
+areas. No figure is from the model yet. The wake rows' held differences are
+read over the 0.1 us before the other test's decision, 9.8 us into the burst.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_a_typical | at most 30 us | no crossing of 16 mV, so no latency; 3.43 mV held at 237 mV common mode | tt | pending, out of reach |
-| main_b_typical | at most 30 us | no crossing of 16 mV, so no latency; 1.97 mV held at 236 mV common mode | tt | pending, out of reach |
-| wake_a | at most 30 us | 29.74 us at ff_hot (crossing 9.7 us, decision 35 ns); 3.31 mV held at tt and -0.82 mV at ss_cold, no crossing | every corner, 1.5 V | pending, out of reach |
-| wake_b | at most 30 us | no crossing at any corner; 13.76 mV held at ff_hot, 1.47 mV at tt, -3.30 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
-| only_a_typical, only_b_typical, only_a, only_b | 0 | 0 | every point | met |
+| main_a_typical | at most 30 us | no crossing of 16 mV, so no latency; 3.12 mV held at 239 mV common mode | tt | pending, out of reach |
+| main_b_typical | at most 30 us | no crossing of 16 mV, so no latency; 0.79 mV held at 238 mV common mode | tt | pending, out of reach |
+| wake_a | at most 30 us | no crossing at any corner; 15.25 mV held at ff_hot, 2.74 mV at tt, -0.92 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
+| wake_b | at most 30 us | no crossing at any corner; 12.57 mV held at ff_hot, 0.90 mV at tt, -2.99 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
+| only_a_typical, only_b_typical, only_a | 0 | 0 | every point | met |
+| only_b | 0 | WAKE_A set at ss_cold, 1.5 V with -2.99 mV held; 0 elsewhere | every corner, 1.5 V | pending |
 | disabled | 0 wakes | 0 | tt, ss_cold, ff_hot | met |
-| common_mode | 0 wakes | 0 over four decisions; highest RECT_A 858 mV | tt, ss_cold, ff_hot | met |
-| trim_a | at most 3 mV | 1.26 mV (sample 15) | ss_cold, 30 samples | met |
-| trim_b | at most 3 mV | 1.51 mV (sample 6) | ss_cold, 30 samples | met |
-| resolve | at most 200 ns | 46.9 ns at 0.45 V (40.0 ns at 0 V) | ss_cold | met |
-| power | at most 40 nW | 37.4 nW (37.1 transistors, 0.36 library leakage) | tt | met |
+| common_mode | 0 wakes | 0 over four decisions | tt, ss_cold, ff_hot | met |
+| trim_a | at most 3 mV | 3.76 mV (sample 9); sample 30 reaches code 31 without the wanted threshold and prints no error | ss_cold, 30 samples | pending |
+| trim_b | at most 3 mV | 2.10 mV (sample 21); sample 30 prints no error | ss_cold, 30 samples | pending |
+| resolve | at most 200 ns | 84.2 ns at 0.45 V (70.0 ns at 0 V) | ss_cold | met |
+| power | at most 40 nW | 49.04 nW (36.9 nW for the drawn devices without their wiring) | tt | pending |
 | logic_reset | 0 | 0 | Icarus | met |
-| overstress (project) | at most 1.95 V | 1.9501 V at ss_cold, 2.394 V at ff_hot | ss_cold, ff_hot | pending |
-| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | +4.16 mV at 0.45 V common mode (+10.3 mV at 0 V); seven of nine points outside | ss_cold | pending |
-| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | 4.16 mV | ss_cold, 0.45 V | met |
-| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.95 mV at ff_hot; 1.28 mV at tt, 1.19 mV at ss_cold | tt, ss_cold, ff_hot, 30 samples | pending |
+| overstress (project) | at most 1.95 V | 2.395 V at ff_hot; 1.9498 V at ss_cold | ss_cold, ff_hot | pending |
+| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | A: +9.34 to +5.91 mV at tt, +5.09 to +3.16 mV at ss_cold, +11.22 to +7.66 mV at ff_hot (0 to 0.45 V); B mirrors it, -13.28 mV at ff_hot, 0 V within the band | tt, ss_cold, ff_hot | pending |
+| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | +3.16 and -1.97 mV at 0.45 V; +5.09 and -6.59 mV at 0 V | ss_cold | pending |
+| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.94 mV at ff_hot; 1.27 mV at tt, 1.19 mV at ss_cold | tt, ss_cold, ff_hot, 30 samples | pending |
 | reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start | tt, ss_cold, ff_hot | met |
 | enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
-| trim_wake_a (project) | at most 3 mV | 1.19 mV (sample 3) | ss_cold, 30 samples | met |
-| trim_wake_b (project) | at most 3 mV | 1.53 mV (sample 6) | ss_cold, 30 samples | met |
+| trim_wake_a (project) | at most 3 mV | 3.84 mV (sample 9), 3.25 mV (sample 1); sample 30 prints no error | ss_cold, 30 samples | pending |
+| trim_wake_b (project) | at most 3 mV | 2.11 mV (sample 21); sample 30 prints no error | ss_cold, 30 samples | pending |
 | model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
+
+The comparator's own configuration (`signoff/comparator.toml`, kind analog)
+ends SIGNOFF PASS: the kit's KLayout deck and Magic find no DRC violation,
+LVS matches the schematic, the block is 6204 um2 with 459.9 fF of extracted
+wiring, the extracted comparator resolves in 84.2 ns at ss_cold (limit
+200 ns), and the planted layout fault, a DAC unit drawn on the other
+regeneration node, is caught by LVS. The receiver's configuration ends
+SIGNOFF OPEN.
+
+Drawing the comparator moved the receiver's figures. The wiring adds about
+47 fF to each regeneration node and 13 to 22 fF to the slow nodes of the
+tail gate and the drain-reset release chain. The slow nodes' wiring, with
+the rest, raises the power from 37.4 nW on the schematic to 49.04 nW, over
+the 40 nW limit; the regeneration nodes' wiring dilutes the DAC step, so the
+code-8 thresholds fall (the dac_polarity
+rows now miss at 0.45 V), the trim no longer spans every sample's offset at
+ss_cold, and at ss_cold, 1.5 V a 915 MHz burst set WAKE_A. The mirrored
+drawing keeps the comparator's own offset near zero (+7.59 and -7.41 mV at
+code 8, tt, 0.2 V). `doc/design_notes.rst` (Comparator layout) has the
+causes, the attempts on the power and the next steps: the DAC units and the
+release chain resized against the extracted load.
 
 The four wake rows end in error in the report rather than as unmet rows
 recorded out of reach. `signoff` reads each `out_of_reach` entry of the
@@ -67,16 +90,9 @@ locked limits as the path of a record file, and the locked entries are the
 records' text, so no record file is found. They stand on `signoff/pending`
 until the locked entries name record files.
 
-The untrimmed offset of the A test over the trim bench's 30 samples is
-+0.2 mV on average with 3.0 mV sigma (-3.6 to +5.7 mV) at ss_cold, so every
-sample trims within 1.6 mV. The stretch rows wake_a_60mv and wake_b_60mv
-print no latency, because at tt a 60 mV burst does not lift the held
-difference at all within the first period (-0.26 and -1.46 mV). The
-comparator's own configuration (`signoff/comparator.toml`, kind analog) ends
-SIGNOFF OPEN, with its resolve row met on the schematic. A first-cut layout
-of the comparator (`make layout`, no DRC error in Magic and a netgen match)
-is not given to the sign-off yet, because its routing is not mirrored
-between the two regeneration nodes.
+The stretch rows wake_a_60mv and wake_b_60mv print no latency, because at tt
+a 60 mV burst does not lift the held difference within the first period
+(+0.25 and -1.62 mV).
 
 The wake benches meet the burst with a receiver that has listened: RXEN is
 high from the operating point, both wakes are clear, and the wells and the
@@ -84,13 +100,15 @@ stack rest where the wells' junction current leaves them (wells at 390 mV and
 rectifier outputs at 229 mV at tt). The burst starts just after a decision of
 its own test, and the other test decides 9.8 us into it with RF present. The
 crossing of 16 mV is read on the held comparator inputs while the sampling
-switch is closed. At ff, 70 C, 1.5 V wake A crosses 9.7 us into the burst, a
-worst-phase latency of 29.7 us. Elsewhere the held difference stays
-below 16 mV within the first period, because the junction current that lifts
-the resting stack takes the upper stages' forward bias away. The four wake
-rows carry out_of_reach records in the locked limits, with four attempts
-each, and `doc/design_notes.rst` has every attempt on the rectifier with its
-figures. `make wake-long` runs both bands at tt on to the wake.
+switch is closed. On the schematic (run of commit 61c0010) wake A crossed
+9.7 us into the burst at ff, 70 C, 1.5 V, a worst-phase latency of 29.7 us;
+with the drawn comparator it holds 15.25 mV there and does not cross.
+Elsewhere the held difference stays well below 16 mV within the first
+period, because the junction current that lifts the resting stack takes the
+upper stages' forward bias away. The four wake rows carry out_of_reach
+records in the locked limits, with four attempts each, and
+`doc/design_notes.rst` has every attempt on the rectifier with its figures.
+`make wake-long` runs both bands at tt on to the wake.
 
 ## Commands
 
