@@ -125,7 +125,7 @@ TEST is high.
 Results
 -------
 
-Figures from the sign-off run of commit RUNCOMMIT (``bash .ci/run`` in a clean
+Figures from the sign-off run of commit c0e4b95 (``bash .ci/run`` in a clean
 clone), with the drawn comparator. The wake figures are for a receiver that
 has listened with RXEN high, and the held difference is read over the 0.1 us
 before the other test's decision, 9.8 us into the burst.
@@ -209,5 +209,5 @@ and B DAC banks beside it, and the input pair as a1 b1 over b2 a2 with
 dummies and the four hold capacitors over it. The right half mirrors the
 left. The block is 6204 um2 with 459.9 fF of extracted wiring; Magic's and
 the kit's KLayout DRC find no violation, and LVS matches the schematic
-(``signoff run signoff/comparator.toml`` on commit 477bcd1). Every figure in
-the results above from that commit on simulates this extracted comparator.
+(the sign-off run of commit c0e4b95). Every figure in the results above
+simulates this extracted comparator.

@@ -460,6 +460,17 @@ Whole-circuit RF runs exceed the CI budget
    d985865, with the same benches and figures, took 34 minutes and 226
    CPU-minutes (README, CPU time).
 
+   With the drawn comparator in every bench the sign-off run of commit
+   477bcd1 took 59 minutes and 347 CPU-minutes: the trim samples 100
+   CPU-minutes in all (66 before), and the two overstress runs 19 minutes
+   each, which started 37 minutes in because their row comes after the
+   others. KLU cut a trim sample by 14% and a resolve run by 5% with the same
+   figures (reruns of that run's folders); it did not speed the overstress
+   bench. The overstress row now runs each of its four cases apart, at most
+   8 minutes each. The sign-off run of commit c0e4b95 took 53 minutes and
+   315 CPU-minutes with the same figures, but for one resolve delay that
+   moved by 0.01 ns (README, CPU time).
+
 Trim searches spent most of the trim bench
    Each trim sample simulated 1.36 ms, and the 30 samples took 177
    CPU-minutes in the sign-off run of commit 5fccb91. About three quarters
