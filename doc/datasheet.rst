@@ -98,7 +98,10 @@ The comparator decides on each rising edge of CLK. PHASE toggles on each
 falling edge, so the decisions alternate between an A test and a B test, and
 the first decision after RXEN rises is an A test. In an A test the A bank
 loads the regeneration node that rises when INA is above INB, so A must exceed
-B by 2 mV per code of CODE_A. A win sets WAKE_A. The B test mirrors it with
+B by a step per code of CODE_A, specified at 2 mV; the drawn comparator gives
+0.25 to 0.31 mV per code at ss, 0 C, 0.45 V and about 0.9 mV at tt, 0.2 V
+(single-bench resolve runs on commit 7fd1002), because its wiring dilutes the
+DAC. A win sets WAKE_A. The B test mirrors it with
 CODE_B and WAKE_B. A wake is held until RXEN falls, and a wake can only be
 set while the other is clear.
 
