@@ -56,41 +56,31 @@ foreach name {dummy_1l dummy_1r dummy_2l dummy_2r} {
 
 # dac banks
 # the schematic's units of a bit are drawn as one device of as many fingers,
-# which the extraction merges back into parallel units. each bit's units are
-# split between the two pair rows, so every bit straddles the pair's centre
-# line, and the a and b banks mirror about x = 0 with the smallest bits next
-# to the pair. one guard ring and one gate drop per bit instead of one per
-# unit keeps the regeneration nodes' wiring small
-set bank_split {4 {16 0} 3 {8 0} 2 {4 0} 1 {2 0} 0 {1 0}}
+# which the extraction merges back into parallel units. the a bank stands
+# left of the cross pair and the b bank mirrors it, the smallest bits next to
+# the pair. one gate drop per bit instead of one per unit keeps the
+# regeneration nodes' wiring small
 foreach bank {a b} {
-    set bank_row_1_$bank {}
-    set bank_row_2_$bank {}
-    foreach {bit split} $bank_split {
+    set bank_$bank {}
+    foreach bit {4 3 2 1 0} {
         set units [dict keys $devices dac_${bank}${bit}_*]
-        if {[llength $units] != [lindex $split 0] + [lindex $split 1]} {
-            error "bit $bit of bank $bank has [llength $units] units"
-        }
+        if {[llength $units] != 1 << $bit} { error "bit $bit of bank $bank has [llength $units] units" }
         lassign [dict get $devices [lindex $units 0]] model nets params
         foreach unit $units { set devices [dict remove $devices $unit] }
-        foreach row {1 2} count $split {
-            if {$count == 0} { continue }
-            dict set devices dac_${bank}${bit}_row$row [list $model $nets [dict merge $params [list nf $count]]]
-            lappend bank_row_${row}_$bank dac_${bank}${bit}_row$row
-        }
+        dict set devices dac_${bank}${bit} [list $model $nets [dict merge $params [list nf [llength $units]]]]
+        lappend bank_$bank dac_${bank}${bit}
     }
 }
-if {[llength [dict keys $devices dac_*_*_*]] > 0} { error "dac units left out of the banks" }
-set bank_a $bank_row_1_a
-set bank_b [lreverse $bank_row_1_b]
+if {[llength [dict keys $devices dac_*_*]] > 0} { error "dac units left out of the banks" }
+set bank_b [lreverse $bank_b]
 
 # rows from the bottom up
 # the a and b halves of every row mirror about x = 0. the clock and decision
 # logic sits at the bottom, its shared clock and release chain on the axis and
 # the decision latch's halves, driven by OUTA and OUTB, on their own sides,
-# under the latch and load rows, so the
-# regeneration nodes reach only the three rows of the latch, the loads and
-# the cross pair with its dac banks beside it. the pair sits as a1 b1 over
-# b2 a2 with a dummy at each end
+# under the latch and load rows, so the regeneration nodes reach only the
+# three rows of the latch, the loads and the cross pair with its dac banks
+# beside it. the pair sits as a1 b1 over b2 a2 with a dummy at each end
 set rows [list \
     {dec_n_p2 dec_n_p1 late_1_p tail_gate_pa release_1_p release_2_p tail_gate_pb late_2_p dec_p1 dec_p2} \
     {dec_n_n2 dec_n_n1 late_1_n tail_gate_na release_1_n release_2_n tail_gate_nb late_2_n dec_n1 dec_n2} \
@@ -178,7 +168,6 @@ set straps {}
 set rails {}
 set wells {}
 set row_index 0
-set right_edge 0.0
 foreach row $rows {
     set height 0.0
     set width [expr {-$spacing}]
@@ -261,7 +250,6 @@ foreach row $rows {
             lappend placed [list $name $row_index $center_x]
         }
     }
-    set right_edge [expr {max($right_edge, $width / 2)}]
     lappend row_height $height
     puts [format "row %d: %.1f um wide, %.1f um high" $row_index $width $height]
     lappend row_terminals $terminals
