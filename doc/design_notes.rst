@@ -1200,6 +1200,39 @@ Power over its limit with the drawn comparator
    slow nets, or a release chain and tail gate that do not depend on their
    load.
 
+Slips in drawing the fingered and flipped devices
+   Four slips met while drawing, each found by the check named. The drops
+   of the first fingered DAC devices assumed the single finger's contact
+   pitch (0.44 um for L = 0.15 um), where the generator puts fingers at
+   L + 0.33 um: 344 Magic DRC errors (metal1 spacing and area); the drops
+   now use that pitch. The finger loop reused the row's running position as
+   its variable, so the devices after a fingered one overlapped it (1160
+   errors); it has its own variable now. The
+   generator contacts alternate fingers' gates at the top and the bottom
+   and joins neither side, so half the fingers floated; a poly strap over the
+   diffusion ties every finger to the top contacts (LVS match). Flipping the
+   devices right of the axis moved a fingered device's top contacts to the
+   other fingers, so its gate drop landed on no contact (LVS: 42 nets against
+   38); the drop and the metal1 patches now mirror with the device. Tracks
+   of 0.3 um at a 0.7 um pitch failed met3.1, met3.2 and met3.4 around the
+   via2 pads (2844 errors), so the tracks stay 0.4 um wide at 0.8 um.
+
+A 915 MHz burst set WAKE_A at ss, 0 C, 1.5 V
+   In the sign-off runs of commits 477bcd1 and c0e4b95 the wake B bench at
+   ss_cold, 1.5 V set WAKE_A at the A decision 9.8 us into the burst, with
+   INA minus INB held at -2.99 mV and 117 mV common mode (only_b). The
+   schematic with wire estimates held -3.30 mV there and woke nothing (run
+   of commit 61c0010). The resolve bench puts the drawn comparator's code-8
+   A threshold at +5.09 mV (0 V) and +4.22 mV (0.2 V common mode) at
+   ss_cold, so inside the receiver the A test won about 7 mV below the
+   bench's threshold. Cause: not found yet; the receiver's code select
+   drives the DAC through weaker gates than the bench's drivers and its mux
+   switches on the held inputs, and either may lower the threshold, but
+   neither was run apart. The diluted DAC step took the margin that had
+   hidden it (+10.3 mV at 0 V on the schematic). No fix yet: the row stands
+   on pending until the DAC is resized against the extracted load and the
+   case is run again.
+
 The power row no longer sees the tail fault
    The planted fault ``tail_on_in_reset`` aimed at the power row, which now
    fails without it. Under the fault the comparator raises no flag at 1 mV
