@@ -4,7 +4,6 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 TCLSH ?= tclsh
 MAGIC ?= magic
-NETGEN ?= netgen
 
 RTL := rtl/olowur_trim.sv
 TESTS := build/tests/rtl
