@@ -1131,13 +1131,13 @@ and 70.0 ns at 0 V common mode (ss_cold, limit 200 ns), and the layout fault
 caught by LVS.
 
 Routing channels carried most of the wiring
-   The first cut (commit 0011dec, each device in its own guard ring, every
-   trunk beside the block) extracted 932 fF of wiring, 95 fF on regen_a and
-   105 fF on regen_b. Its resolve run at ss_cold, 0.45 V gave 164 ns
-   against 46.9 ns on the schematic with wire-load estimates, and the power
-   bench at tt gave 51.4 nW against 37.4 nW (single-bench runs on a working
-   copy of that drawing). The ten to twenty tracks of each channel and trunks
-   the height of the block set most of it, not the devices. Bare devices,
+   The first cut (the script of commit 0011dec with its trunks mirrored
+   beside the block and its DAC units interleaved; each device in its own
+   guard ring) extracted 932 fF of wiring, 95 fF on regen_a and 105 fF on
+   regen_b, and its resolve run at ss_cold, 0.45 V gave 164 ns against
+   46.9 ns on the schematic with wire-load estimates (single-bench run on a
+   working copy). The ten to twenty tracks of each channel and trunks the
+   height of the block set most of it, not the devices. Bare devices,
    trunks near the middle of their nets' tracks, fingered DAC bits beside the
    cross pair and the logic rows at the bottom brought the wiring to 460 fF
    and the regeneration nodes to about 47 fF each.
@@ -1186,10 +1186,12 @@ Power over its limit with the drawn comparator
    tail-gate stack were sized for a few femtofarads of wire, and with the
    drawn 13 to 22 fF the delay from the tail gate to the drain resets' release
    grows from 2.6 to 6.1 ns, while the tail already conducts into the drain
-   resets. Three layout attempts, each a single power run at tt: the first
-   cut, 51.4 nW; bare devices with trunks at their nets' middles, 51.9 nW;
-   logic rows at the bottom, the DAC beside the cross pair, 1 um channel
-   margins and a strap per DAC bit, 47.4 nW (the mirroring then cost 1.6 nW).
+   resets. Three layout attempts, each a single power run at tt on a working
+   copy: one fingered device per DAC bit and each trunk at its net's middle
+   (530 fF of wiring), 51.4 nW; bare devices with a guard ring only at each
+   row's ends (514 fF), 51.9 nW; logic rows at the bottom, the DAC beside the
+   cross pair, 1 um channel margins and a strap per DAC bit (439 fF),
+   47.4 nW (the mirroring then cost 1.6 nW).
    Resizing the release chain on a partly mirrored drawing (47.8 nW),
    outside the repository: the first release inverter at L = 0.5 um, 46.3 nW; both at
    L = 0.5 um, 46.1 nW; both at L = 0.35 um, 45.4 nW; both at L = 0.5 um with
