@@ -29,10 +29,11 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off run of commit c0e4b95 (`bash .ci/run`
-in a clean clone with an empty HOME, 8 cores, 2026-12-21), read from its
-report and run folders. The comparator's configuration ended SIGNOFF PASS
-and the receiver's SIGNOFF OPEN, with every failure on `signoff/pending`. The comparator in every figure is the
+The figures below come from the sign-off runs of commits c0e4b95 and f371bd5
+(`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-21),
+which gave identical figures, read from their reports and run folders. The
+comparator's configuration ended SIGNOFF PASS and the receiver's SIGNOFF
+OPEN, with every failure on `signoff/pending`. The comparator in every figure is the
 drawn one (`layout/comparator.tcl`), extracted by Magic with its wiring
 capacitance; the other blocks are schematics, transistors with junction
 areas. No figure is from the model yet. The wake rows' held differences are
@@ -150,37 +151,38 @@ and awk from Debian.
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit c0e4b95, the last whole
-run, with eight runs side by side on 8 cores, one thread each, taken from the
-first and last file of each run folder. Every run was bounded by simulated
-time, not by a time limit. The whole `.ci/run` took 53 minutes and 315
-CPU-minutes (the shell's user time), and its longest run was a common-mode
-run of 20.5 minutes. The run of commit 477bcd1, the first with the drawn
-comparator, took 59 minutes and 347 CPU-minutes, its two overstress runs of
-19 minutes starting last; the trim and resolve benches then moved to KLU
-(same figures) and the overstress row to one run per case.
+Wall time of each run in the sign-off run of commit f371bd5, the last whole
+run (`git clone` into /tmp/clean, empty HOME, `bash .ci/run`), with eight runs
+side by side on 8 cores, one thread each, taken from the first and last file
+of each run folder. Every run was bounded by simulated time, not by a time
+limit. The whole `.ci/run` took 54 minutes and 351 CPU-minutes (the shell's
+user time), and its longest run was a common-mode run of 20.6 minutes. The
+run of commit 477bcd1, the first with the drawn comparator, took 59 minutes
+and 347 CPU-minutes, its two overstress runs of 19 minutes starting last; the
+trim and resolve benches then moved to KLU (same figures) and the overstress
+row to one run per case.
 
 | configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 30 | 2.5 to 5.8 | 105 |
-| olowur | common_mode | 3 | 17.9 to 20.5 | 59 |
-| olowur | wake_b | 5 | 10.2 to 12.3 | 56 |
-| olowur | overstress | 8 | 1.9 to 8.1 | 35 |
-| olowur | disabled | 3 | 9.6 to 11.8 | 32 |
-| olowur | resolve | 9 | 2.8 to 3.9 | 31 |
-| olowur | wake_a | 5 | 4.2 to 5.8 | 27 |
-| olowur | rectifier_idle | 90 | 0.1 to 0.4 | 9 |
-| comparator | resolve | 2 | 3.8 | 8 |
-| olowur | blocks | 3 | 0.9 to 1.1 | 3 |
-| olowur | reenable, power | 4 | under 0.5 | 1 |
-| | | | total | 366 |
+| olowur | trim | 30 | 3.2 to 4.0 | 107 |
+| olowur | common_mode | 3 | 17.2 to 20.6 | 57 |
+| olowur | wake_b | 5 | 9.8 to 11.3 | 53 |
+| olowur | overstress | 8 | 2.2 to 8.2 | 39 |
+| olowur | resolve | 9 | 3.8 to 4.1 | 36 |
+| olowur | disabled | 3 | 9.8 to 12.3 | 33 |
+| olowur | wake_a | 5 | 4.8 to 5.2 | 25 |
+| olowur | rectifier_idle | 90 | 0.1 to 0.3 | 10 |
+| comparator | resolve | 2 | 3.6 | 7 |
+| olowur | blocks | 3 | 1.3 to 1.5 | 4 |
+| olowur | reenable, power | 4 | under 0.5 | 2 |
+| | | | total | 372 |
 
-The table's 366 minutes are run-folder wall times with eight runs sharing
-the cores, so they exceed the shell's 315 CPU-minutes. The drawn comparator
+The table's 372 minutes are run-folder wall times with eight runs sharing
+the cores, so they exceed the shell's 351 CPU-minutes. The drawn comparator
 made every bench that holds it slower than the schematic with its wire
-estimates (the run of commit d985865 took 34 minutes and 226 CPU-minutes),
-trim 66 to 105 minutes in all, common mode 33 to 59, wake B 33 to 56; its
+estimates (the run of commit d985865 took 34 minutes and 226 CPU-minutes):
+trim 66 to 107 minutes in all, common mode 33 to 57, wake B 33 to 53; its
 coupling capacitors fill the matrix, and the machine's speed varies by about
-a third between runs. The run stays within the plan's
-60 minutes and 450 CPU-minutes, but with 7 minutes to spare; the model's block
-simulations and the flow, still to come, need their own room, at tt only.
+a third between runs. The run stays within the plan's 60 minutes and 450
+CPU-minutes, but with 6 minutes to spare; the model's block simulations and
+the flow, still to come, need their own room, at tt only.
