@@ -115,6 +115,23 @@ foreach case 1 2
     let diff_end_{$band}_mv = diff_10us_{$band}_mv
     print diff_end_{$band}_mv
   end
+
+  * traces every 50 ns for the datasheet plot, written after the measures because
+  * setplot leaves the new plot current. the running integral of the difference
+  * gives exact window means where the samples alias the rf ripple.
+  let rect_area = integ(v(RECT_A) - v(RECT_B))
+  set tran_plot = $curplot
+  compose grid start=0 stop=10.5u lin=211
+  setplot new
+  let time = {$tran_plot}.grid
+  setscale time
+  let rect_a = interpolate({$tran_plot}.v(RECT_A))
+  let rect_b = interpolate({$tran_plot}.v(RECT_B))
+  let rect_diff = rect_a - rect_b
+  let rect_area = interpolate({$tran_plot}.rect_area)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata rectifier_{$band}.dat rect_a rect_b rect_diff rect_area
   destroy all
 end
 .endc

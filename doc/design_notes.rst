@@ -1702,3 +1702,50 @@ Unwanted wake before TEST
    set WAKE_A. In A-first samples TEST rises 1 us after RXEN, and in B-first
    samples the one enabled A decision before TEST has code 31 and the inputs
    50 mV towards B.
+
+Model
+-----
+
+The model's block runs cost three times their share with the drawn comparator
+   The model bench's first rectifier deck loaded the input mux with the
+   extracted comparator, its clock held low so that the sampling switch
+   stays closed. One 10.5 us run at 433 MHz took 691 s of CPU at tt
+   (reltol = 1e-6, a step of 1/15 of the RF period, as in the rectifier
+   bench), and three of them would not fit the sign-off's time. With its
+   clock low the comparator is no more than its input capacitance, 88.4 fF
+   at tt by an AC run on the extracted netlist, so each input now carries a
+   6.5 um by 6.5 um cap_mim_m3_1 of the same value (88.4 fF at tt). The
+   same 100 mV run then took 262 s and gave 12.30 mV of RECT_A minus RECT_B
+   10 us into the burst against 12.24 mV with the comparator (one-off runs
+   on the netlists of commit d7a431a).
+
+Noise read as a square
+   The first noise figures were 17 to 19 mV rms, because the deck took the
+   square root of ``onoise_total``, which ngspice already gives in volts rms
+   unless ``sqrnoise`` is set. The rectifier outputs carry 0.30 mV rms from
+   1 Hz to 1 GHz at tt. A ``.save`` line in the deck also left the noise
+   analysis without output ("no data saved"), so the deck names its saved
+   nodes with ``save`` after the noise runs. The comparator fixture uses KLU,
+   which ``.noise`` refuses, so its deck switches to ``option sparse`` for the
+   noise run and back to KLU for the threshold searches.
+
+The detector law needed a loss term
+   With the coupling capacitors' divider measured by an AC run at rest
+   (0.90 at tt), the plain diode-detector law, 2 x 4 stages x n Vt ln
+   I0(k v / n Vt), can only match the 60 and 140 mV levels with an ideality
+   near 40: the stack delivers about a fourteenth of what the law gives.
+   The wells' forward junction current takes the rest, so the law is scaled
+   by an efficiency, the share of the rectified current that reaches the
+   output. The fitted ideality is then 1.43 and the efficiency 0.068 at tt.
+
+Two-pole settling does not fit the law
+   The rectifier's rise is S-shaped at the start (0.26 mV at 1 us, 0.82 mV
+   at 2 us, 2.17 mV at 5 us and 3.86 mV at 10 us at 60 mV, tt), because the
+   four stages charge one after another. Two equal poles through the 5 and
+   10 us levels follow it, but give steady levels 6.5 times apart between 60
+   and 140 mV, above the square-law limit of 5.44 that the detector law can
+   reach. One pole gives levels 4.0 times apart, which the law meets, and
+   the model uses one pole with its time constant fitted at each amplitude
+   (21.0 us at 60 mV and 8.5 us at 140 mV at tt). The model's 10 us level
+   at 100 mV then lies 10.5% above the transistors' at tt (agreement row,
+   limit 15%). Its 5 us level is 8.8% high, because one pole rises early.

@@ -35,10 +35,7 @@ for {set row 0} {$row < $height} {incr row} {
     append rows \x00 [string range $data $start [expr {$start + $stride - 1}]]
 }
 
-proc chunk {type body} {
-    set length [binary format I [string length $body]]
-    return "$length$type$body[binary format I [zlib crc32 $type$body]]"
-}
+source [file join [file dirname [info script]] png_chunk.tcl]
 set png "\x89PNG\r\n\x1a\n"
 append png [chunk IHDR [binary format IIccccc $width $height 8 2 0 0 0]]
 append png [chunk tEXt "Comment\x00[encoding convertto iso8859-1 $note]"]

@@ -6,6 +6,7 @@ set tests {
     {sequencer reset, Icarus} {make -s logic-reset}
     {sequencer directed searches, Icarus} {make -s test-directed}
     {leakage sum} {make -s test-leakage}
+    {model fit, known answer and bad block runs} {tclsh tests/model/fit_test.tcl}
 }
 
 set passed 0

@@ -116,13 +116,18 @@ records in the locked limits, with four attempts each, and
 ```
 make            # sequencer for co-simulation, synthesis and library leakage, comparator layout
 make signoff    # signoff run signoff/olowur.toml
-make test       # the project's own tests: Icarus reset and directed benches, leakage sum
+make test       # the project's own tests: Icarus reset and directed benches, leakage sum, model fit
+make logic      # the sequencer's reset test and its self-checking bench around the model
+make flow       # the OpenROAD flow on the sequencer, slow and fast corners (make flow-figures prints its slack)
+make model-sweeps     # the model's latency, tone, detune and threshold tables (PARAMS=fitted file)
+make model-corners    # the model bench at ss_cold and ff_hot, the agreement at the extreme corners
 make crossed    # each block's shortest bench at the crossed corners of corners/crossed.toml
 make wake-long  # both wake benches at tt on to the wake, at most 60 us of burst
 make transmit-listen  # a reply burst one period after a 2 V transmitter, tt and ff_hot
 make layout     # comparator layout drawn in Magic, build/layout/comparator.gds
 make layout-png # doc/comparator_layout.png from that layout (needs xvfb-run)
-bash .ci/run    # everything above except make crossed, wake-long, transmit-listen and layout-png, as CI runs it
+make power-sweep rectifier-corners plots  # the datasheet's plots from transistor runs and model tables (needs gnuplot)
+bash .ci/run    # make, signoff run of each configuration, the pending list and make test, as CI runs it
 ```
 
 `signoff` is a tool that the project needs. It is installed on the project's
@@ -132,8 +137,10 @@ failed stands in `signoff/pending`, which CI prints. While designing, one bench
 runs at one corner with `signoff sim signoff/olowur.toml BENCH --corner tt`.
 
 The EDA tools come with the machine: ngspice 45, Icarus Verilog 13, Yosys with
-read_slang, Magic 8.3, and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, Tcl
-and awk from Debian.
+read_slang, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout,
+Magic 8.3, and the SKY130 kit under `$PDK_ROOT`. `.ci/run` installs make, Tcl,
+awk and time (which the flow scripts call) from Debian. The plots need gnuplot
+(Debian's gnuplot-nox), which CI does not use.
 
 ## Layout of the repository
 
@@ -141,13 +148,15 @@ and awk from Debian.
 |---|---|
 | `spice/` | one subcircuit per leaf block and `olowur_core.spice` above them |
 | `rtl/` | the trim sequencer, and a wrapper for co-simulation |
-| `benches/` | ngspice testbenches, the dual-tank bench model and the receiver fixture |
+| `model/` | the real-number SystemVerilog model of the receiver, one block a file |
+| `flow/` | the OpenROAD flow's configuration, constraints and figure reader for the sequencer |
+| `benches/` | ngspice testbenches, the dual-tank bench model, the receiver and comparator fixtures, the model's block runs; `benches/model/` and `benches/logic.sv` are the model's Icarus benches |
 | `signoff/` | the configurations, the locked limits and the pending list |
 | `corners/` | the crossed corners for design runs, which CI does not run |
 | `layout/` | the comparator layout as a Magic script on the kit's device generators |
-| `scripts/` | synthesis and Liberty leakage, the layout picture and its PNG writer, in Tcl |
-| `tests/` | Icarus benches and the test runner |
-| `doc/` | datasheet, design review, design notes and the layout picture |
+| `scripts/` | synthesis and Liberty leakage, the model bench's fit, the plots, the layout picture and its PNG writer, in Tcl |
+| `tests/` | Icarus benches, the model fit's test, planted faults, the fitted tt parameters in `tests/cases/`, and the test runner |
+| `doc/` | datasheet, design review, design notes and the plots |
 
 ## CPU time
 
