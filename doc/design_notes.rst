@@ -1749,3 +1749,85 @@ Two-pole settling does not fit the law
    (21.0 us at 60 mV and 8.5 us at 140 mV at tt). The model's 10 us level
    at 100 mV then lies 10.5% above the transistors' at tt (agreement row,
    limit 15%). Its 5 us level is 8.8% high, because one pole rises early.
+
+No model at ss, 0 C
+   At ss, 0 C the 60 mV run barely moves the outputs: RECT_A minus RECT_B
+   is -0.04 mV 5 us into the burst and +0.02 mV at 10 us, so no settling
+   can be fitted and the model bench stops with an error there (``make
+   model-corners`` on commit 19bdb28). At ff, 70 C the model's 10 us level
+   at 100 mV lies 0.26% below the transistors' (34.89 against 34.98 mV,
+   ideality 5.1, efficiency 0.35), and at tt 10.5% above (13.60 against
+   12.30 mV). The slow corner needs a law with a threshold below which the
+   stack does not rise within a period, which the model does not have yet;
+   the agreement row is read at tt.
+
+The model starts from rest
+   The model's rectifiers start each burst at their resting level and hold
+   no memory of the listening state, in which the wells' junction current
+   lifts the stack and takes the upper stages' forward bias. Its latency at
+   tt (19.85 us from 60 mV up, ``make model-sweeps`` with the fitted tt
+   parameters) is therefore shorter than the transistors', whose wake
+   benches meet the burst with a receiver that has listened.
+
+Planted circuit fault in the rectifier bias
+   The planted fault puts rectifier B's well feed on WELL_A, so WELL_B
+   floats. The model bench on a copy with the fault (tt, commit 19bdb28's
+   sources) gives 230 mV of RECT_A minus RECT_B at rest instead of 0 mV,
+   and 37.5 mV 10 us into a 100 mV burst instead of 12.3 mV; the 60 and 140
+   mV levels lie only 1.23 times apart, so the fit stops with an error. The
+   reenable row catches it at tt: after RXEN returns, A's stack climbs with
+   its biased well and the A test wins with no signal (``signoff sim``
+   reenable at tt on a copy with the fault, wakes = 1). The model bench is
+   the longest bench after the RF runs, so the sign-off aims the fault at
+   the reenable row.
+
+A kick on the rectifier outputs at ss, 0 C
+   In the rectifier bench at ss, 0 C (``make rectifier-corners``, commit
+   d7a431a), RECT_A minus RECT_B falls by about 7 mV at the comparator's
+   rising edge 5 us after enable, before the burst has lifted either output,
+   and returns at the falling edge. At tt the step is about 2.5 mV. The
+   size matches the 7 mV by which the A test won below the resolve bench's
+   threshold during the 915 MHz burst at ss, 1.5 V, 0 C (only_b), so the
+   sampling switch's opening is the likely cause of that wrong wake; it is
+   not yet traced.
+
+Sequencer flow
+--------------
+
+Figures printed as the bench's name
+   A command bench prints ``setup_slack_ns = X``, and signoff adds the
+   bench's name; a line printed as ``flow.setup_slack_ns`` is not read.
+
+ABC's clock target
+   The flow takes the first word after ``-period`` in the SDC as ABC's
+   target in picoseconds, so a period written as a variable or in
+   nanoseconds gave a wrong target. ``ABC_CLOCK_PERIOD_IN_PS`` is set in
+   ``flow/config.mk``.
+
+Where the final figures are
+   ``6_finish.rpt`` gives only the worst setup slack. The worst hold slack
+   over both corners is ``finish__timing__hold__ws`` in ``6_report.json``,
+   and the route's violation count is ``detailedroute__route__drc_errors``
+   in ``5_2_route.json`` (``5_route_drc.rpt`` is empty when routing is
+   clean).
+
+Scratch files outside the run folder
+   The final report draws pictures through Qt even without a display, and
+   KLayout makes ``~/.klayout``. The flow target points ``XDG_RUNTIME_DIR``,
+   ``KLAYOUT_HOME`` and ``TMPDIR`` into ``build/flow`` and runs the flow's
+   Makefile from there. The flow calls ``/usr/bin/time``, so CI installs
+   Debian's time.
+
+Logic bench
+-----------
+
+No reset edge at power-up in the model
+   The sequencer resets on the falling edge of its reset input, and the
+   circuit holds TEST low from power-up, so in Icarus the first calibration
+   read unknown codes. The model gives the sequencer a reset edge at power-up.
+
+Every result code of the search
+   With about 1 mV per code at tt, wanted codes of 16 and above read 31 when
+   the forced difference is 2 mV per code. The bench also forces the
+   difference halfway between two of the model's thresholds, so that every
+   result code 0 to 31 of each search is reached (219 cases).
