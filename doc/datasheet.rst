@@ -17,10 +17,20 @@ at 1.8 V in a one-off run of both rectifiers and the bias on commit 51c11aa). A 
 standard-vt diode each way on each tank node holds the largest inputs below
 1 V peak.
 
-Every figure below is from transistor-level simulation with the comparator
-drawn and extracted (its wiring capacitance included) and the other blocks as
-schematics with junction areas, unless it says otherwise. The real-number
-model is not built yet.
+Block diagram
+-------------
+
+::
+
+          antenna (50 ohm, floating)
+  TANK_A --+-- clamp -- rectifier A -- RECT_A --+
+       [433 MHz]          | WELL_A              +- input mux -- INA, INB -- comparator -- wake latch -- WAKE_A
+  VSS -----+        rectifier bias              |  and sampling             | (DACs, footer,              WAKE_B
+       [915 MHz]          | WELL_B              |  switch                   |  decision latch)
+  TANK_B --+-- clamp -- rectifier B -- RECT_B --+      |                    | DEC, DPHASE
+                   FORCE_A, FORCE_B -------------------+                    |
+     CLK, RXEN, TEST -- phase divider -- CK, PHASE, ENABLE       trim sequencer -- TRIM_OUT
+     CODE_A, CODE_B -- code select -- DAC codes  <------------------ trial code
 
 Ports
 -----
@@ -112,26 +122,41 @@ comparator decides on the value held at the rising edge.
 Tester procedure
 ----------------
 
+The tester trims each test's threshold to the wanted code (8 for the
+specified 16 mV) at ss, 0 C as well as at typical. The clock runs at any
+rate from 10 to 100 kHz; at 100 kHz the sequence takes 300 us.
+
 1. Raise RXEN with TEST low, and wait for one clock period.
-2. Force FORCE_A minus FORCE_B to plus 2 mV times the wanted code, at an input
-   common mode of 0.1 V, and raise TEST.
-3. Count rising edges of CLK from the first one that sees TEST high. Between
-   the rising edges of clocks 10 and 11, reverse the forced difference.
-4. Read TRIM_OUT on the rising edges of clocks 21 to 30: the A code, MSB
+2. Force FORCE_A to 0.1 V plus 1 mV times the wanted code and FORCE_B to
+   0.1 V minus 1 mV times the wanted code (108 mV and 92 mV for code 8), so
+   that FORCE_A minus FORCE_B is 2 mV times the wanted code at 0.1 V of
+   common mode. Let the levels settle within one clock period.
+3. Raise TEST. The sequencer counts rising edges of CLK from the first one
+   that sees TEST high. TEST may rise in either half of the clock.
+4. Between the rising edges of clocks 10 and 11, swap the two forced levels
+   (92 mV on FORCE_A and 108 mV on FORCE_B for code 8).
+5. Read TRIM_OUT on the rising edges of clocks 21 to 30: the A code, MSB
    first, then the B code.
-5. Lower TEST, and write the two codes to CODE_A and CODE_B.
+6. Lower TEST, write the two codes to CODE_A and CODE_B, and return FORCE_A
+   and FORCE_B to VSS.
 
 Each search keeps a bit while its test still wins, so it returns the highest
 code whose threshold lies below the forced difference. No wake is set while
-TEST is high.
+TEST is high. Lowering TEST resets the sequencer at any time, and a new
+sequence then starts from step 2. With RXEN low the comparator clock stops,
+so no decision is made and the codes read out are not valid.
 
 Results
 -------
 
-Figures from the sign-off run of commit c0e4b95 (``bash .ci/run`` in a clean
-clone), with the drawn comparator. The wake figures are for a receiver that
-has listened with RXEN high, and the held difference is read over the 0.1 us
-before the other test's decision, 9.8 us into the burst.
+Every figure below names its source: the extracted layout (the drawn
+comparator extracted by Magic with its wiring capacitance, and the other
+blocks as schematics with junction areas), the schematic alone, or the
+real-number model. Unless a row says otherwise, it comes from the sign-off
+run of commit 8178e41 (``bash .ci/run`` in a clean clone with an empty HOME).
+Noise figures come from ``.noise`` at rest and are estimates, because
+ngspice has no periodic noise analysis and its devices are silent in
+transient.
 
 .. list-table::
    :header-rows: 1
@@ -139,64 +164,271 @@ before the other test's decision, 9.8 us into the burst.
    * - Quantity
      - Value
      - Condition
-   * - Wake latency, 100 mV peak
-     - not met: no crossing of 16 mV within the first period of the burst,
-       either band, at any corner (held 15.25 mV at 433 MHz and 12.57 mV at
-       915 MHz at ff, 1.5 V, 70 C; 3.12 and 0.79 mV at tt, 1.8 V; -0.92 and
-       -2.99 mV at ss, 1.5 V, 0 C)
-     - every corner, 100 kHz, codes at 8
+     - Source
+   * - Wake latency, 100 mV peak, each band
+     - no crossing of 16 mV within the first period at any corner (held 3.12
+       and 0.79 mV at tt, 1.8 V; 15.25 and 12.57 mV at ff, 1.5 V, 70 C; -0.92
+       and -2.99 mV at ss, 1.5 V, 0 C), limit 30 us
+     - receiver that has listened, 100 kHz, codes at 8
+     - extracted layout
+   * - Wake latency, 100 mV peak, from rest
+     - 19.85 us, both bands
+     - tt, 100 kHz, codes at 8, worst clock phase
+     - model
    * - Wrong wake during a burst
      - none, except WAKE_A during a 915 MHz burst at ss, 1.5 V, 0 C
      - every corner, both bands
+     - extracted layout
    * - Wakes with RXEN low, 100 mV peak 433 MHz
      - none
      - every corner
+     - extracted layout
    * - Wakes with equal 100 mV peak 433 MHz tones on both inputs
      - none over four decisions after 10 us
      - every corner, codes at 8
+     - extracted layout
    * - Wakes after RXEN low for one period, from WAKE_A set and A 100 mV
        above B
      - none over four decisions
      - every corner
+     - extracted layout
    * - Supply power
      - 49.04 nW (limit 40 nW; 37.4 nW on the schematic with estimated wire
        loads)
      - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
+     - extracted layout and the sequencer's library leakage (0.357 nW)
    * - Comparator decision, 1 mV beyond threshold, code 31
      - 84.2 ns at 0.45 V, 70.0 ns at 0 V common mode (limit 200 ns)
      - ss, 1.5 V, 0 C
+     - extracted layout
    * - Code-8 threshold of the A test
-     - +5.09 mV at 0 V, +4.22 mV at 0.2 V, +3.16 mV at 0.45 V common mode
-       (ss, 0 C); +9.34 to +5.91 mV at tt; +11.22 to +7.66 mV at ff, 70 C
+     - +5.09 mV at 0 V, +4.22 mV at 0.2 V, +3.16 mV at 0.45 V common mode (ss,
+       0 C); +9.34 to +5.91 mV at tt; +11.22 to +7.66 mV at ff, 70 C
+       (specified 16 mV within 20%)
      - 0, 0.2 and 0.45 V common mode
+     - extracted layout
    * - Trimmed threshold error
-     - within 3 mV at 28 of 30 samples for A (sample 9 at 3.76 mV) and 29
-       of 30 for B (worst 2.10 mV); sample 30 reaches code 31 without the
-       wanted threshold
+     - within 3 mV at 28 of 30 samples for A (sample 9 at 3.76 mV) and 29 of
+       30 for B (worst 2.10 mV); sample 30 reaches code 31 without the wanted
+       threshold
      - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
+     - extracted layout
    * - Idle RECT_A minus RECT_B over mismatch
      - 1.27 mV sigma at tt, 1.19 mV at ss, 0 C, 1.94 mV at ff, 1.95 V, 70 C
      - 30 samples
+     - extracted layout
    * - Largest voltage across a device at the largest inputs
      - 1.9498 V at ss, 2.395 V at ff (limit 1.95 V)
      - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
+     - extracted layout
+   * - RECT_A minus RECT_B 10 us into a 100 mV 433 MHz burst
+     - 12.30 mV on transistors, 13.60 mV in the model (10.5%, limit 15%)
+     - tt, outputs loaded by the input mux with the switch closed
+     - schematic and model
+   * - Rectifier output noise, RECT_A minus RECT_B
+     - 0.303 mV rms, 1 Hz to 1 GHz (estimate)
+     - tt, at rest, RXEN high
+     - schematic, .noise
+   * - Noise added by the input mux and hold capacitors
+     - 0.233 mV rms, 1 Hz to 1 GHz (estimate)
+     - tt, clock low, 0.1 V common mode
+     - extracted layout, .noise
+   * - False wakes in 100,000 decisions with no RF
+     - 0 (estimate, under the two noise figures above)
+     - tt, codes at 8, fixed seed
+     - model
+   * - Sequencer timing after routing
+     - setup slack 20.83 ns, hold slack 0.22 ns, 0 route violations
+     - 100 ns clock, ss_n40C_1v44 and ff_n40C_1v95 with a 5% derate
+     - OpenROAD flow
+   * - Sequencer bench
+     - 0 failures in 219 cases; no unknown output after reset
+     - Icarus, around the model
+     - model
 
-The wake latency is the specification's main figure and is not met. On the
-schematic (sign-off run of commit 61c0010) wake A crossed at ff, 1.5 V,
-70 C, 29.7 us at the worst clock phase; with the drawn comparator it holds
-15.25 mV there and does not cross within the first period. A receiver that
-has listened rests with its stack lifted by the wells' junction current, so
-the upper stages keep little forward bias. At tt, 1.8 V a run on to the wake
-on the schematic (``make wake-long``, commit ce5366b) set WAKE_A at the A
-decision 19.8 us into a 433 MHz burst and WAKE_B at the B decision 59.8 us
-into a 915 MHz burst, with 7.5 and 8.5 mV held, because the code-8 threshold
-at that common mode lies below 16 mV.
+Unmet rows
+----------
 
-The drawn comparator's wiring raised the supply power over its limit and
-diluted the DAC step, which lowered the code-8 thresholds, left the trim
-short of one sample's offset at ss, 0 C and let a 915 MHz burst set WAKE_A
-there; ``doc/design_notes.rst`` (Comparator layout) has the causes and the
-next steps.
+The rows below are not met in the sign-off run of commit 8178e41, and each
+stands on ``signoff/pending`` with its cause.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Best figure
+   * - Wake latency (main_a_typical, main_b_typical, wake_a, wake_b)
+     - at most 30 us
+     - no crossing of 16 mV within the first period; 15.25 mV held at
+       433 MHz, ff, 1.5 V, 70 C (on the schematic, run of commit 61c0010,
+       29.7 us there); out of reach for this stack, with four recorded
+       attempts each
+   * - only_b
+     - no wrong wake
+     - WAKE_A during a 915 MHz burst at ss, 1.5 V, 0 C; none elsewhere
+   * - trim_a, trim_b
+     - within 3 mV at every sample
+     - 3.76 mV (A, sample 9) and 2.10 mV (B); sample 30 reaches code 31
+       without the wanted threshold
+   * - power
+     - at most 40 nW
+     - 49.04 nW (37.4 nW on the schematic)
+   * - threshold_a, threshold_b (project rows)
+     - 12.8 to 19.2 mV
+     - -13.28 mV (B, ff, 70 C, 0 V) within, the other points 3.16 to
+       11.22 mV in magnitude
+   * - dac_polarity_a, dac_polarity_b (project rows)
+     - at least 4 mV
+     - +3.16 and -1.97 mV at ss, 0 C, 0.45 V; +5.09 and -6.59 mV at 0 V
+   * - trim_wake_a, trim_wake_b (project rows)
+     - within 3 mV
+     - 3.84 mV (A, sample 9), 2.11 mV (B); sample 30 as for trim
+   * - overstress (project row)
+     - at most 1.95 V
+     - 2.395 V at ff, 70 C; 1.9498 V at ss, 0 C
+   * - rectifier_idle_offset (project row)
+     - at most 1.5 mV sigma
+     - 1.94 mV at ff, 70 C; 1.27 mV at tt, 1.19 mV at ss, 0 C
+
+The stretch rows are printed and gate nothing. A 60 mV peak burst at tt
+(wake_a_60mv, wake_b_60mv) prints no latency on transistors, because the
+held difference stays at +0.25 and -1.62 mV within the first period; the
+model from rest wakes at 39.85 us at 60 mV and not at 50 mV. The model's
+false-wake estimate (false_wakes) is 0 in 100,000 decisions.
+
+Model
+-----
+
+The real-number model (``model/``) follows the receiver block by block.
+Each rectifier obeys the diode-detector law of its four doubling stages,
+scaled by an efficiency because the wells' forward junction current takes
+most of the rectified current:
+
+.. math::
+
+   \Delta V_{ss}(v) = \eta \cdot 2N \cdot n V_T \ln I_0\!\left(\frac{k v}{n V_T}\right),
+   \qquad \tau(v) = \tau_{60} \left(\frac{v}{60\ \mathrm{mV}}\right)^{\alpha}
+
+with N = 4 stages, the coupling divider k measured by an AC run at rest, the
+ideality n and efficiency eta fitted at 60 and 140 mV peak (never at the
+100 mV comparison point), and one pole whose time constant follows the
+amplitude. Both rectifiers use the parameters fitted at 433 MHz, so the
+915 MHz figures assume that the law does not change with the band. The
+comparator's threshold is its offset plus a step per code for
+each test, interpolated over the input common mode, with Gaussian noise of
+the two ``.noise`` figures. The tanks are the bench model's lumped
+equations, and the divider, code select and wake latches act as the
+circuit does, around the synthesisable sequencer.
+
+The model bench simulates its blocks at the corner, fits the parameters
+and runs the model. Its parameters at tt come from the run of commit
+8178e41, and those at ff, 70 C from a run on the sources of commit 19bdb28:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - ff, 70 C
+   * - Ideality n
+     - 1.43
+     - 5.12
+   * - Coupling divider k
+     - 0.902
+     - 0.898
+   * - Efficiency
+     - 0.068
+     - 0.347
+   * - Time constant at 60 / 140 mV
+     - 21.0 / 8.5 us
+     - 4.5 / 3.6 us
+   * - Resting output
+     - 236 mV
+     - 363 mV
+   * - A test offset and step at 0.2 V common mode
+     - +0.06 mV, 0.92 mV per code
+     -
+   * - Code-8 thresholds, 0 to 0.45 V common mode
+     - A +8.83 to +5.85 mV, B -10.39 to -4.73 mV
+     -
+
+The model's RECT_A minus RECT_B 10 us into a 100 mV 433 MHz burst lies
+10.5% above the transistors' at tt (13.60 against 12.30 mV, limit 15%) and
+0.26% below at ff, 70 C (34.89 against 34.98 mV; the model bench by
+``signoff sim`` at ss_cold and ff_hot, as ``make model-corners`` runs it, on
+the sources of commit 19bdb28). At ss, 0 C the 60 mV run barely moves the
+outputs within 10 us, so no parameters can be fitted there and the model
+bench stops with an error. The model starts every burst from rest, and the
+listening receiver's lifted stack is not in it.
+
+The sensitivity sweeps (``make model-sweeps`` with the tt parameters in
+``tests/cases/model_params_tt.txt``, commit 8178e41) give:
+
+* latency from rest 19.85 us in both bands from 70 to 200 mV peak, 39.85 us
+  at 60 mV, and no wake within 60 us at 40 and 50 mV, with no wrong wake;
+* a tone at the source level that puts 100 mV on the addressed tank at its
+  centre sets WAKE_A from 310 to 590 MHz and WAKE_B from 660 to 1200 MHz,
+  because the two series tanks share the source and both nodes see a large
+  swing between the bands;
+* both tanks detuned by -3 to +3% still set the right wake at every point;
+* the code-8 thresholds fall with the common mode, as listed above.
+
+Sequencer
+---------
+
+The trim sequencer (``rtl/olowur_trim.sv``) is synthesised on
+sky130_fd_sc_hd and goes through the stock OpenROAD flow by ``make flow``
+(``flow/config.mk``): 108 cells on a 72.8 um square die at 25% utilisation,
+timed at ss_n40C_1v44 and ff_n40C_1v95 in one run with a 5% derate and a
+100 ns clock, a hundred times the fastest comparator clock. After routing
+the worst setup slack is 20.83 ns, the worst hold slack 0.22 ns and the
+detailed route has no violation (run of commit 8178e41).
+
+The self-checking bench (``benches/logic.sv``, ``make logic``) runs the
+sequencer in Icarus around the model's divider, clock gate, code select and
+comparator with the tt thresholds. It checks every result code of both
+searches with TEST rising before an A period and before a B period, TEST
+lowered in mid-search followed by a fresh calibration, RXEN low during a
+test, and that no wake is set in test mode: 219 cases, 0 failures. A
+planted fault, a search that keeps its bit on a lost test, gives 205
+failures.
+
+Plots
+-----
+
+The plots are made by ``make power-sweep rectifier-corners plots``
+(``scripts/plot.tcl``) from the runs named in each picture's text chunk.
+
+.. image:: power_vs_clock.png
+   :width: 60%
+
+Supply power against clock frequency at tt, 1.8 V, with RXEN high and no
+RF (extracted layout, commit d7a431a): 49.0 nW at 10 kHz, 82.4 nW at
+20 kHz, 182.4 nW at 50 kHz and 349.3 nW at 100 kHz.
+
+.. image:: rectifier_output.png
+   :width: 60%
+
+RECT_A minus RECT_B after a 100 mV 433 MHz burst starts, in the rectifier
+bench with the clocked comparator at each corner (extracted layout, commit
+d7a431a). The steps fall on the comparator clock's edges, where the
+sampling switch opens and closes; at ss, 0 C the step is about 7 mV
+(``doc/design_notes.rst``, Model).
+
+.. image:: model_latency.png
+   :width: 60%
+
+Latency from rest to the own wake against the amplitude at the tank node
+(model, tt parameters). The latency moves in whole clock periods, because
+the burst starts just after a decision of its own test; at 40 and 50 mV no
+wake is set within 60 us, so those points are absent.
+
+.. image:: model_threshold.png
+   :width: 60%
+
+Threshold of each test against code at three common-mode levels (model, tt
+parameters).
 
 Comparator layout
 -----------------
@@ -212,5 +444,5 @@ and B DAC banks beside it, and the input pair as a1 b1 over b2 a2 with
 dummies and the four hold capacitors over it. The right half mirrors the
 left. The block is 6204 um2 with 459.9 fF of extracted wiring; Magic's and
 the kit's KLayout DRC find no violation, and LVS matches the schematic
-(the sign-off run of commit c0e4b95). Every figure in the results above
+(the sign-off run of commit 8178e41). Every figure in the results above
 simulates this extracted comparator.

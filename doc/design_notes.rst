@@ -1753,8 +1753,9 @@ Two-pole settling does not fit the law
 No model at ss, 0 C
    At ss, 0 C the 60 mV run barely moves the outputs: RECT_A minus RECT_B
    is -0.04 mV 5 us into the burst and +0.02 mV at 10 us, so no settling
-   can be fitted and the model bench stops with an error there (``make
-   model-corners`` on commit 19bdb28). At ff, 70 C the model's 10 us level
+   can be fitted and the model bench stops with an error there (the model
+   bench by ``signoff sim`` at ss_cold and ff_hot, as ``make model-corners``
+   runs it, on the sources of commit 19bdb28). At ff, 70 C the model's 10 us level
    at 100 mV lies 0.26% below the transistors' (34.89 against 34.98 mV,
    ideality 5.1, efficiency 0.35), and at tt 10.5% above (13.60 against
    12.30 mV). The slow corner needs a law with a threshold below which the

@@ -29,15 +29,15 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off runs of commits c0e4b95 and f371bd5
-(`bash .ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-21),
-which gave identical figures, read from their reports and run folders. The
-comparator's configuration ended SIGNOFF PASS and the receiver's SIGNOFF
-OPEN, with every failure on `signoff/pending`. The comparator in every figure is the
-drawn one (`layout/comparator.tcl`), extracted by Magic with its wiring
+The figures below come from the sign-off run of commit 8178e41 (`bash
+.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-21), read
+from its report and run folders. The comparator's configuration ended
+SIGNOFF PASS and the receiver's SIGNOFF OPEN, with every failure on
+`signoff/pending`. The comparator in every transistor figure is the drawn
+one (`layout/comparator.tcl`), extracted by Magic with its wiring
 capacitance; the other blocks are schematics, transistors with junction
-areas. No figure is from the model yet. The wake rows' held differences are
-read over the 0.1 us before the other test's decision, 9.8 us into the burst.
+areas. The model's figures say so. The wake rows' held differences are read
+over the 0.1 us before the other test's decision, 9.8 us into the burst.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
@@ -53,7 +53,13 @@ read over the 0.1 us before the other test's decision, 9.8 us into the burst.
 | trim_b | at most 3 mV | 2.10 mV (sample 21); sample 30 prints no error | ss_cold, 30 samples | pending |
 | resolve | at most 200 ns | 84.2 ns at 0.45 V (70.0 ns at 0 V) | ss_cold | met |
 | power | at most 40 nW | 49.04 nW (36.9 nW for the drawn devices without their wiring) | tt | pending |
+| model_agreement | at most 15% | 10.51%: RECT_A minus RECT_B 10 us into a 100 mV burst, 13.60 mV in the model against 12.30 mV on transistors | tt | met |
+| logic_bench | 0 | 0 failures in 219 cases | Icarus, around the model | met |
 | logic_reset | 0 | 0 | Icarus | met |
+| setup_slack, hold_slack | at least 0 ns | 20.83 ns and 0.22 ns after routing | slow and fast library corners, 5% derate | met |
+| route_violations | 0 | 0 | OpenROAD flow | met |
+| false_wakes (stretch) | 0 | 0 in 100,000 model decisions under .noise-estimated noise (an estimate) | tt | printed |
+| wake_a_60mv, wake_b_60mv (stretch) | at most 30 us | no latency: +0.25 and -1.62 mV held within the first period | tt | printed |
 | overstress (project) | at most 1.95 V | 2.395 V at ff_hot; 1.9498 V at ss_cold | ss_cold, ff_hot | pending |
 | threshold_a, threshold_b (project) | 12.8 to 19.2 mV | A: +9.34 to +5.91 mV at tt, +5.09 to +3.16 mV at ss_cold, +11.22 to +7.66 mV at ff_hot (0 to 0.45 V); B mirrors it, -13.28 mV at ff_hot, 0 V within the band | tt, ss_cold, ff_hot | pending |
 | dac_polarity_a, dac_polarity_b (project) | at least 4 mV | +3.16 and -1.97 mV at 0.45 V; +5.09 and -6.59 mV at 0 V | ss_cold | pending |
@@ -62,7 +68,18 @@ read over the 0.1 us before the other test's decision, 9.8 us into the burst.
 | enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
 | trim_wake_a (project) | at most 3 mV | 3.84 mV (sample 9), 3.25 mV (sample 1); sample 30 prints no error | ss_cold, 30 samples | pending |
 | trim_wake_b (project) | at most 3 mV | 2.11 mV (sample 21); sample 30 prints no error | ss_cold, 30 samples | pending |
-| model_agreement, logic_bench, setup_slack, hold_slack, route_violations | | not built | | pending |
+
+Every planted fault is caught: the comparator's tail on the delayed clock
+fails the resolve row (500 ns), rectifier B's well feed on WELL_A fails the
+reenable row (a wake after re-enable) and moves the model's figures (230 mV
+of idle difference, see `doc/design_notes.rst`), a search that keeps its bit
+on a lost test fails the logic bench (205 failures), and a DAC unit drawn on
+the other regeneration node fails the comparator's LVS.
+
+`doc/datasheet.rst` is the reference manual: ports, operating conditions,
+the tester procedure, every figure with its source (model, schematic or
+extracted layout) and run, the model's law and parameters, the sensitivity
+sweeps, the sequencer's flow and the plots.
 
 The comparator's own configuration (`signoff/comparator.toml`, kind analog)
 ends SIGNOFF PASS: the kit's KLayout deck and Magic find no DRC violation,
@@ -90,10 +107,6 @@ recorded out of reach. `signoff` reads each `out_of_reach` entry of the
 locked limits as the path of a record file, and the locked entries are the
 records' text, so no record file is found. They stand on `signoff/pending`
 until the locked entries name record files.
-
-The stretch rows wake_a_60mv and wake_b_60mv print no latency, because at tt
-a 60 mV burst does not lift the held difference within the first period
-(+0.25 and -1.62 mV).
 
 The wake benches meet the burst with a receiver that has listened: RXEN is
 high from the operating point, both wakes are clear, and the wells and the
@@ -160,38 +173,36 @@ awk and time (which the flow scripts call) from Debian. The plots need gnuplot
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit f371bd5, the last whole
+Wall time of each run in the sign-off run of commit 8178e41, the last whole
 run (`git clone` into /tmp/clean, empty HOME, `bash .ci/run`), with eight runs
 side by side on 8 cores, one thread each, taken from the first and last file
-of each run folder. Every run was bounded by simulated time, not by a time
-limit. The whole `.ci/run` took 54 minutes and 351 CPU-minutes (the shell's
-user time), and its longest run was a common-mode run of 20.6 minutes. The
-run of commit 477bcd1, the first with the drawn comparator, took 59 minutes
-and 347 CPU-minutes, its two overstress runs of 19 minutes starting last; the
-trim and resolve benches then moved to KLU (same figures) and the overstress
-row to one run per case.
+of each run folder. Every run was bounded by simulated time or by its steps,
+not by a time limit. The whole `.ci/run` took 49 minutes and 334
+CPU-minutes (the shell's user time), and its longest run was a common-mode
+run of 17.1 minutes. The model bench, which starts about 33 minutes in,
+took 13.0 minutes, and the planted faults ran for 2.3 minutes after the
+last row.
 
 | configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 30 | 3.2 to 4.0 | 107 |
-| olowur | common_mode | 3 | 17.2 to 20.6 | 57 |
-| olowur | wake_b | 5 | 9.8 to 11.3 | 53 |
-| olowur | overstress | 8 | 2.2 to 8.2 | 39 |
-| olowur | resolve | 9 | 3.8 to 4.1 | 36 |
-| olowur | disabled | 3 | 9.8 to 12.3 | 33 |
-| olowur | wake_a | 5 | 4.8 to 5.2 | 25 |
-| olowur | rectifier_idle | 90 | 0.1 to 0.3 | 10 |
-| comparator | resolve | 2 | 3.6 | 7 |
-| olowur | blocks | 3 | 1.3 to 1.5 | 4 |
-| olowur | reenable, power | 4 | under 0.5 | 2 |
-| | | | total | 372 |
+| olowur | trim | 30 | 2.5 to 3.2 | 80 |
+| olowur | wake_b | 5 | 8.5 to 12.7 | 57 |
+| olowur | common_mode | 3 | 14.3 to 17.1 | 48 |
+| olowur | disabled | 3 | 10.1 to 12.1 | 34 |
+| olowur | overstress | 8 | 1.8 to 6.7 | 30 |
+| olowur | resolve | 9 | 3.0 to 3.5 | 29 |
+| olowur | wake_a | 5 | 3.9 to 6.1 | 28 |
+| olowur | model | 1 | 13.0 | 13 |
+| comparator | resolve | 2 | 4.0 | 8 |
+| olowur | rectifier_idle | 90 | 0.1 | 7 |
+| olowur | blocks | 3 | 1.2 to 1.3 | 4 |
+| olowur | faults (resolve, reenable, logic) | 3 | 0.0 to 2.3 | 3 |
+| olowur | flow | 1 | 2.1 | 2 |
+| olowur | reenable, power, logic | 5 | under 0.5 | 1 |
+| | | | total | 344 |
 
-The table's 372 minutes are run-folder wall times with eight runs sharing
-the cores, so they exceed the shell's 351 CPU-minutes. The drawn comparator
-made every bench that holds it slower than the schematic with its wire
-estimates (the run of commit d985865 took 34 minutes and 226 CPU-minutes):
-trim 66 to 107 minutes in all, common mode 33 to 57, wake B 33 to 53; its
-coupling capacitors fill the matrix, and the machine's speed varies by about
-a third between runs. The run stays within the plan's 60 minutes and 450
-CPU-minutes, but with 6 minutes to spare; the model's block simulations and
-the flow, still to come, need their own room, at tt only.
+The table's minutes are run-folder wall times with eight runs sharing the
+cores, so they exceed the shell's 334 CPU-minutes. The machine's speed
+varies by about a third between runs: the same benches took 351 CPU-minutes
+without the model and the flow in the run of commit f371bd5. The run stays
+within the plan's 60 minutes and 450 CPU-minutes.
