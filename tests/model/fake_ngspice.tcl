@@ -8,14 +8,15 @@ set text [read $file]
 close $file
 set case [expr {[info exists env(FAKE_CASE)] ? $env(FAKE_CASE) : "clean"}]
 
+# I0 by its integral form, apart from the series that the fit uses
 proc bessel_i0 {x} {
-    set term 1.0
-    set sum 1.0
-    for {set k 1} {$k < 200} {incr k} {
-        set term [expr {$term * ($x / (2.0 * $k)) ** 2}]
-        set sum [expr {$sum + $term}]
+    set steps 2000
+    set sum 0.0
+    for {set k 0} {$k <= $steps} {incr k} {
+        set weight [expr {$k == 0 || $k == $steps ? 0.5 : 1.0}]
+        set sum [expr {$sum + $weight * exp($x * cos(3.141592653589793 * $k / $steps))}]
     }
-    return $sum
+    return [expr {$sum / $steps}]
 }
 
 # known answer: ideality 1.5, divider 0.9, efficiency 0.07, 20 us at 60 mV and 8 us at 140 mV
