@@ -8,7 +8,7 @@ MAGIC ?= magic
 RTL := rtl/olowur_trim.sv
 TESTS := build/tests/rtl
 
-.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff crossed wake-long transmit-listen layout layout-png power-sweep rectifier-corners plots flow flow-figures model-agreement model-false-wakes model-sweeps model-corners logic-bench logic clean
+.PHONY: all rtl synth test test-rtl test-directed test-leakage logic-reset signoff crossed wake-long transmit-listen layout layout-png power-sweep rectifier-corners plots flow flow-figures model-sweeps model-corners logic-bench logic clean
 
 all: rtl synth layout
 
@@ -205,25 +205,15 @@ flow-figures: flow
 	@$(TCLSH) flow/figures.tcl $(FLOW_LOGS)
 
 # real-number model in Icarus, outside all; PARAMS names the fitted parameter file
-MODEL_SOURCES := $(wildcard model/*.sv)
-PARAMS ?= tests/cases/model_params_tt.txt
-AMPLITUDE_MV ?= 100
-
-model-agreement:
-	@mkdir -p $(MODEL)
-	@$(IVERILOG) -g2012 -s agreement -o $(MODEL)/agreement.vvp $(MODEL_SOURCES) $(RTL) benches/model/agreement.sv
-	@$(VVP) -n $(MODEL)/agreement.vvp +params=$(PARAMS) +amplitude_mv=$(AMPLITUDE_MV)
-
-model-false-wakes:
-	@mkdir -p $(MODEL)
-	@$(IVERILOG) -g2012 -s false_wakes -o $(MODEL)/false_wakes.vvp $(MODEL_SOURCES) $(RTL) benches/model/false_wakes.sv
-	@$(VVP) -n $(MODEL)/false_wakes.vvp +params=$(PARAMS)
+MODEL_SOURCES := $(wildcard model/*.sv) $(RTL) rtl/olowur_trim_cosim.sv
+TT_PARAMS := tests/cases/model_params_tt.txt
+PARAMS ?= $(TT_PARAMS)
 
 # latency, tone and detune tables from one bench, thresholds from the comparator alone
 model-sweeps:
 	@mkdir -p $(MODEL)
-	@$(IVERILOG) -g2012 -s bursts -o $(MODEL)/bursts.vvp $(MODEL_SOURCES) $(RTL) benches/model/bursts.sv
-	@$(IVERILOG) -g2012 -s thresholds -o $(MODEL)/thresholds.vvp $(MODEL_SOURCES) $(RTL) benches/model/thresholds.sv
+	@$(IVERILOG) -g2012 -s bursts -o $(MODEL)/bursts.vvp $(MODEL_SOURCES) benches/model/bursts.sv
+	@$(IVERILOG) -g2012 -s thresholds -o $(MODEL)/thresholds.vvp $(MODEL_SOURCES) benches/model/thresholds.sv
 	@for sweep in latency tone detune; do \
 	  $(VVP) -n $(MODEL)/bursts.vvp +params=$(PARAMS) +sweep=$$sweep +csv=$(MODEL)/$$sweep.csv || exit 1; \
 	done
@@ -232,19 +222,18 @@ model-sweeps:
 
 # the model bench at the extreme corners, outside CI; the agreement row is read at tt alone
 model-corners:
+	@mkdir -p $(MODEL)
 	signoff sim signoff/olowur.toml model --corner ss_cold,ff_hot --out build/model-corners > $(MODEL)/corners.log
 	@grep 'rect_error_signed_pct\|model_rect_diff_mv\|rect_diff_mv' $(MODEL)/corners.log
 
 # the sequencer's bench around the model, with the tt thresholds
-LOGIC_PARAMS := tests/cases/model_params_tt.txt
-
 logic-bench:
 	@mkdir -p $(TESTS)
-	@$(IVERILOG) -g2012 -s trim_model_tb -o $(TESTS)/logic.vvp $(MODEL_SOURCES) $(RTL) benches/logic.sv
-	@$(VVP) -n $(TESTS)/logic.vvp +params=$(LOGIC_PARAMS) > $(TESTS)/logic.log
+	@$(IVERILOG) -g2012 -s trim_model_tb -o $(TESTS)/logic.vvp $(MODEL_SOURCES) benches/logic.sv
+	@$(VVP) -n $(TESTS)/logic.vvp +params=$(TT_PARAMS) > $(TESTS)/logic.log
 	@grep '^failures = [0-9]*$$' $(TESTS)/logic.log
 
 logic: logic-reset logic-bench
 
 clean:
-	rm -rf build/rtl build/synth build/layout $(TESTS)
+	rm -rf build/rtl build/synth build/layout $(TESTS) $(MODEL) $(FLOW) $(PLOTS)

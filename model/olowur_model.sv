@@ -28,7 +28,6 @@ module olowur_model #(
   logic [4:0] search;
   logic [4:0] dac_a, dac_b;
   logic outa, outb, dec;
-  logic powered = 1'b0;
 
   tank tanks (
     .amplitude(source_amplitude),
@@ -100,13 +99,10 @@ module olowur_model #(
     .wake_b(WAKE_B)
   );
 
-  // the circuit holds the sequencer in reset while TEST is low, but the rtl resets
-  // only on an edge. releasing the reset for the first nanosecond gives that edge.
-  initial #1 powered = 1'b1;
-
-  olowur_trim sequencer (
+  // the simulation wrapper gives the sequencer its power-up reset edge
+  olowur_trim_cosim sequencer (
     .clk(ckseq),
-    .rst_n(powered ? TEST : 1'b1),
+    .rst_n(TEST),
     .dec(dec),
     .dphase(dphase),
     .code(search),

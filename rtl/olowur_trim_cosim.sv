@@ -9,9 +9,10 @@ module olowur_trim_cosim (
   output logic       trim_out
 );
 
-  // ivlng sets every input to 0 before time 0, so a TEST that starts low
-  // never makes a reset edge; hold the reset released for the first
-  // 10 ns so that the asynchronous reset fires as it does at power-up
+  // ivlng, and the model's benches, set every input to 0 before time 0, so
+  // a TEST that starts low never makes a reset edge; hold the reset released
+  // for the first 10 ns so that the asynchronous reset fires as it does at
+  // power-up
   logic powered = 1'b0;
   initial #10 powered = 1'b1;
 

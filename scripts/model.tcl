@@ -209,7 +209,7 @@ close $file
 proc model_run {bench arguments wanted} {
     global root
     set build [file join [pwd] $bench.vvp]
-    if {[catch {exec iverilog -g2012 -s $bench -o $build {*}[glob $root/model/*.sv] $root/rtl/olowur_trim.sv $root/benches/model/$bench.sv 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -s $bench -o $build {*}[glob $root/model/*.sv] $root/rtl/olowur_trim.sv $root/rtl/olowur_trim_cosim.sv $root/benches/model/$bench.sv 2>@1} message]} {
         fail "iverilog failed on $bench: $message"
     }
     if {[catch {exec vvp -n $build +params=[file join [pwd] model_params.txt] {*}$arguments > $bench.log 2>@1} message]} {

@@ -4,6 +4,7 @@ set work [file join $root build tests model]
 file delete -force $work
 file mkdir [file join $work bin]
 file link -symbolic [file join $work bin ngspice] [file join $root tests model fake_ngspice.tcl]
+set ::env(PATH) [file join $work bin]:$::env(PATH)
 set blank [file join $work blank.spice]
 close [open $blank w]
 
@@ -20,7 +21,6 @@ proc run {case} {
     global root work blank
     set folder [file join $work $case]
     file mkdir $folder
-    set ::env(PATH) [file join $work bin]:$::env(PATH)
     set ::env(FAKE_CASE) $case
     foreach {name value} [list SIGNOFF_HEADER $blank SIGNOFF_NETLIST $blank SIGNOFF_DIR $folder \
             SIGNOFF_TEMP 27 SIGNOFF_VDD 1.8 SIGNOFF_CORNER tt] {
