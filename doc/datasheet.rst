@@ -9,8 +9,9 @@ outputs against each other, so energy in both bands wakes nothing.
 The rectifier diodes are diode-connected nfet_01v8_lvt (W = 30 um,
 L = 0.35 um on the driven side) with 600 fF MIM coupling. All diodes of one
 rectifier share an isolated p-well, which a junction-referenced bias holds
-above VSS whenever the supply is up (0.30 V at tt with RXEN just raised, up
-to 0.39 V after a long idle), so that forward body bias lowers their
+above VSS whenever the supply is up (0.30 V at tt with RXEN just raised in the
+rectifier bench on commit d7a431a, up to 0.39 V after a long idle in the wake
+benches of the sign-off run of commit 8178e41), so that forward body bias lowers their
 threshold. The bias is an off lvt pfet whose leakage the wells' own
 junctions take, so it needs no start-up and draws about 15 nW at tt (8.1 nA
 at 1.8 V in a one-off run of both rectifiers and the bias on commit 51c11aa). A wide
@@ -87,7 +88,8 @@ Operating conditions
      - 0 to 70 C
    * - Largest input at a tank node
      - a source that would drive it to 1 V peak with RXEN high, or 2 V peak
-       with RXEN low; the clamps hold the node to 0.74 to 0.99 V peak
+       with RXEN low; the clamps hold the node to 0.75 to 1.00 V peak
+       (overstress bench, sign-off run of commit 8178e41)
    * - Clock
      - 10 to 100 kHz
 
@@ -97,7 +99,8 @@ starts from its reset.
 After the chip's own transmitter has driven the tanks, RXEN must stay low
 until the tanks have rung down, at least 1 us. A tank that still rings when
 RXEN rises charges one rectifier by about 190 mV at tt, which the first test
-of that band takes as a wake (transmit-then-listen bench, design notes). At
+of that band takes as a wake (``make transmit-listen``, recorded in the design
+notes with commit d6e4415). At
 tt the wells then need more than 10 us to recover from the transmitter, and a
 burst in that time reaches the comparator about 40% weaker.
 
@@ -194,7 +197,7 @@ transient.
      - extracted layout
    * - Supply power
      - 49.04 nW (limit 40 nW; 37.4 nW on the schematic with estimated wire
-       loads)
+       loads in the run of commit 61c0010)
      - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
      - extracted layout and the sequencer's library leakage (0.357 nW)
    * - Comparator decision, 1 mV beyond threshold, code 31
@@ -273,7 +276,7 @@ stands on ``signoff/pending`` with its cause.
        without the wanted threshold
    * - power
      - at most 40 nW
-     - 49.04 nW (37.4 nW on the schematic)
+     - 49.04 nW (37.4 nW on the schematic, run of commit 61c0010)
    * - threshold_a, threshold_b (project rows)
      - 12.8 to 19.2 mV
      - -13.28 mV (B, ff, 70 C, 0 V) within, the other points 3.16 to

@@ -1719,11 +1719,18 @@ The model's block runs cost three times their share with the drawn comparator
    10 us into the burst against 12.24 mV with the comparator (one-off runs
    on the netlists of commit d7a431a).
 
+A save list that hid the supply
+   The comparator deck's first version saved only v(dec) before its
+   operating point, so the supply that sets the decision level was not
+   there to read and every bisection step compared against nothing. The
+   deck now reads the supply from the operating point before it narrows
+   the save list to v(dec).
+
 Noise read as a square
    The first noise figures were 17 to 19 mV rms, because the deck took the
    square root of ``onoise_total``, which ngspice already gives in volts rms
    unless ``sqrnoise`` is set. The rectifier outputs carry 0.30 mV rms from
-   1 Hz to 1 GHz at tt. A ``.save`` line in the deck also left the noise
+   1 Hz to 1 GHz at tt (model bench, sign-off run of commit 8178e41). A ``.save`` line in the deck also left the noise
    analysis without output ("no data saved"), so the deck names its saved
    nodes with ``save`` after the noise runs. The comparator fixture uses KLU,
    which ``.noise`` refuses, so its deck switches to ``option sparse`` for the
@@ -1732,15 +1739,17 @@ Noise read as a square
 The detector law needed a loss term
    With the coupling capacitors' divider measured by an AC run at rest
    (0.90 at tt), the plain diode-detector law, 2 x 4 stages x n Vt ln
-   I0(k v / n Vt), can only match the 60 and 140 mV levels with an ideality
-   near 40: the stack delivers about a fourteenth of what the law gives.
-   The wells' forward junction current takes the rest, so the law is scaled
-   by an efficiency, the share of the rectified current that reaches the
-   output. The fitted ideality is then 1.43 and the efficiency 0.068 at tt.
+   I0(k v / n Vt), meets the ratio of the 60 and 140 mV levels at an
+   ideality of 1.43, but there it gives about 15 times the measured levels:
+   the wells' forward junction current takes most of the rectified current.
+   The law is therefore scaled by an efficiency, the share of the rectified
+   current that reaches the output, 0.068 at tt (model bench, sign-off run
+   of commit 8178e41).
 
 Two-pole settling does not fit the law
    The rectifier's rise is S-shaped at the start (0.26 mV at 1 us, 0.82 mV
-   at 2 us, 2.17 mV at 5 us and 3.86 mV at 10 us at 60 mV, tt), because the
+   at 2 us, 2.17 mV at 5 us and 3.86 mV at 10 us at 60 mV, tt, in the model
+   bench of the sign-off run of commit 8178e41), because the
    four stages charge one after another. Two equal poles through the 5 and
    10 us levels follow it, but give steady levels 6.5 times apart between 60
    and 140 mV, above the square-law limit of 5.44 that the detector law can
@@ -1766,8 +1775,8 @@ The model starts from rest
    The model's rectifiers start each burst at their resting level and hold
    no memory of the listening state, in which the wells' junction current
    lifts the stack and takes the upper stages' forward bias. Its latency at
-   tt (19.85 us from 60 mV up, ``make model-sweeps`` with the fitted tt
-   parameters) is therefore shorter than the transistors', whose wake
+   tt (19.85 us from 70 mV up, ``make model-sweeps`` on commit 8178e41 with
+   the fitted tt parameters) is therefore shorter than the transistors', whose wake
    benches meet the burst with a receiver that has listened.
 
 Planted circuit fault in the rectifier bias
@@ -1831,4 +1840,5 @@ Every result code of the search
    With about 1 mV per code at tt, wanted codes of 16 and above read 31 when
    the forced difference is 2 mV per code. The bench also forces the
    difference halfway between two of the model's thresholds, so that every
-   result code 0 to 31 of each search is reached (219 cases).
+   result code 0 to 31 of each search is reached (219 cases, 0 failures in
+   the sign-off run of commit 8178e41).

@@ -52,7 +52,7 @@ over the 0.1 us before the other test's decision, 9.8 us into the burst.
 | trim_a | at most 3 mV | 3.76 mV (sample 9); sample 30 reaches code 31 without the wanted threshold and prints no error | ss_cold, 30 samples | pending |
 | trim_b | at most 3 mV | 2.10 mV (sample 21); sample 30 prints no error | ss_cold, 30 samples | pending |
 | resolve | at most 200 ns | 84.2 ns at 0.45 V (70.0 ns at 0 V) | ss_cold | met |
-| power | at most 40 nW | 49.04 nW (36.9 nW for the drawn devices without their wiring) | tt | pending |
+| power | at most 40 nW | 49.04 nW (37.4 nW on the schematic in the run of commit 61c0010; 36.9 nW for the devices of an earlier drawing without their wiring, a one-off run in the design notes) | tt | pending |
 | model_agreement | at most 15% | 10.51%: RECT_A minus RECT_B 10 us into a 100 mV burst, 13.60 mV in the model against 12.30 mV on transistors | tt | met |
 | logic_bench | 0 | 0 failures in 219 cases | Icarus, around the model | met |
 | logic_reset | 0 | 0 | Icarus | met |
@@ -72,8 +72,10 @@ over the 0.1 us before the other test's decision, 9.8 us into the burst.
 Every planted fault is caught: the comparator's tail on the delayed clock
 fails the resolve row (500 ns), rectifier B's well feed on WELL_A fails the
 reenable row (a wake after re-enable) and moves the model's figures (230 mV
-of idle difference, see `doc/design_notes.rst`), a search that keeps its bit
-on a lost test fails the logic bench (205 failures), and a DAC unit drawn on
+of idle difference in a model-bench run on a faulted copy of commit 19bdb28's
+sources, `doc/design_notes.rst`), a search that keeps its bit
+on a lost test fails the logic bench (205 failures), all in the run of
+commit 8178e41, and a DAC unit drawn on
 the other regeneration node fails the comparator's LVS.
 
 `doc/datasheet.rst` is the reference manual: ports, operating conditions,
@@ -89,10 +91,11 @@ wiring, the extracted comparator resolves in 84.2 ns at ss_cold (limit
 regeneration node, is caught by LVS. The receiver's configuration ends
 SIGNOFF OPEN.
 
-Drawing the comparator moved the receiver's figures. The wiring adds about
-47 fF to each regeneration node and 13 to 22 fF to the slow nodes of the
+Drawing the comparator moved the receiver's figures. The wiring, as
+extracted in the run of commit 8178e41, adds about 47 fF to each regeneration node and 13 to 22 fF to the slow nodes of the
 tail gate and the drain-reset release chain. The slow nodes' wiring, with
-the rest, raises the power from 37.4 nW on the schematic to 49.04 nW, over
+the rest, raises the power from 37.4 nW on the schematic (run of commit 61c0010)
+to 49.04 nW, over
 the 40 nW limit; the regeneration nodes' wiring dilutes the DAC step, so the
 code-8 thresholds fall (the dac_polarity
 rows now miss at 0.45 V), the trim no longer spans every sample's offset at
