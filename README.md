@@ -176,36 +176,37 @@ awk and time (which the flow scripts call) from Debian. The plots need gnuplot
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit 8178e41, the last whole
-run (`git clone` into /tmp/clean, empty HOME, `bash .ci/run`), with eight runs
+Wall time of each run in the sign-off run of commit 545f1f6, the last whole
+run (`git clone . /tmp/clean`, empty HOME, `bash .ci/run`), with eight runs
 side by side on 8 cores, one thread each, taken from the first and last file
 of each run folder. Every run was bounded by simulated time or by its steps,
-not by a time limit. The whole `.ci/run` took 49 minutes and 334
+not by a time limit. The whole `.ci/run` took 37 minutes and 249
 CPU-minutes (the shell's user time), and its longest run was a common-mode
-run of 17.1 minutes. The model bench, which starts about 33 minutes in,
-took 13.0 minutes, and the planted faults ran for 2.3 minutes after the
-last row.
+run of 12.3 minutes. The model bench, which starts about 20 minutes in,
+took 11.1 minutes, and the planted faults ran for 2.0 minutes after the
+last row. Its figures equal those of the run of commit 8178e41, which the
+tables above quote.
 
 | configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 30 | 2.5 to 3.2 | 80 |
-| olowur | wake_b | 5 | 8.5 to 12.7 | 57 |
-| olowur | common_mode | 3 | 14.3 to 17.1 | 48 |
-| olowur | disabled | 3 | 10.1 to 12.1 | 34 |
-| olowur | overstress | 8 | 1.8 to 6.7 | 30 |
-| olowur | resolve | 9 | 3.0 to 3.5 | 29 |
-| olowur | wake_a | 5 | 3.9 to 6.1 | 28 |
-| olowur | model | 1 | 13.0 | 13 |
-| comparator | resolve | 2 | 4.0 | 8 |
-| olowur | rectifier_idle | 90 | 0.1 | 7 |
-| olowur | blocks | 3 | 1.2 to 1.3 | 4 |
-| olowur | faults (resolve, reenable, logic) | 3 | 0.0 to 2.3 | 3 |
-| olowur | flow | 1 | 2.1 | 2 |
+| olowur | trim | 30 | 1.7 to 2.8 | 62 |
+| olowur | wake_b | 5 | 6.9 to 8.3 | 38 |
+| olowur | common_mode | 3 | 10.6 to 12.3 | 35 |
+| olowur | overstress | 8 | 1.6 to 5.6 | 26 |
+| olowur | resolve | 9 | 2.5 to 2.8 | 24 |
+| olowur | disabled | 3 | 6.7 to 8.0 | 22 |
+| olowur | wake_a | 5 | 3.3 to 3.8 | 18 |
+| olowur | model | 1 | 11.1 | 11 |
+| olowur | rectifier_idle | 90 | 0.1 | 6 |
+| comparator | resolve | 2 | 2.2 to 2.3 | 5 |
+| olowur | blocks | 3 | 0.9 to 1.1 | 3 |
+| olowur | faults (resolve, reenable, logic) | 3 | 0.0 to 2.0 | 2 |
+| olowur | flow | 1 | 1.9 | 2 |
 | olowur | reenable, power, logic | 5 | under 0.5 | 1 |
-| | | | total | 344 |
+| | | | total | 255 |
 
 The table's minutes are run-folder wall times with eight runs sharing the
-cores, so they exceed the shell's 334 CPU-minutes. The machine's speed
-varies by about a third between runs: the same benches took 351 CPU-minutes
-without the model and the flow in the run of commit f371bd5. The run stays
-within the plan's 60 minutes and 450 CPU-minutes.
+cores, so they exceed the shell's 249 CPU-minutes. The machine's speed
+varies between runs by more than a third: the same sign-off took 49 minutes
+and 334 CPU-minutes in the run of commit 8178e41. Both stay within the
+plan's 60 minutes and 450 CPU-minutes.
