@@ -105,12 +105,6 @@ code 8, tt, 0.2 V). `doc/design_notes.rst` (Comparator layout) has the
 causes, the attempts on the power and the next steps: the DAC units and the
 release chain resized against the extracted load.
 
-The four wake rows end in error in the report rather than as unmet rows
-recorded out of reach. `signoff` reads each `out_of_reach` entry of the
-locked limits as the path of a record file, and the locked entries are the
-records' text, so no record file is found. They stand on `signoff/pending`
-until the locked entries name record files.
-
 The wake benches meet the burst with a receiver that has listened: RXEN is
 high from the operating point, both wakes are clear, and the wells and the
 stack rest where the wells' junction current leaves them (wells at 390 mV and
@@ -123,7 +117,8 @@ with the drawn comparator it holds 15.25 mV there and does not cross.
 Elsewhere the held difference stays well below 16 mV within the first
 period, because the junction current that lifts the resting stack takes the
 upper stages' forward bias away. The four wake rows carry out_of_reach
-records in the locked limits, with four attempts each, and
+records in the locked limits (`signoff/out_of_reach/`, four attempts each),
+so the report prints them as unmet and recorded out of reach, and
 `doc/design_notes.rst` has every attempt on the rectifier with its figures.
 `make wake-long` runs both bands at tt on to the wake.
 
