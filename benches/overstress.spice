@@ -49,7 +49,8 @@ vtest test 0 0
 .save v(xrectb.xst1.p) v(xrectb.xst1.n) v(xrectb.xst2.p) v(xrectb.xst2.n) v(xrectb.xst3.p) v(xrectb.xst3.n)
 .save v(xrectb.xst4.p) v(xrectb.xst4.n) v(xrectb.h1) v(xrectb.h2) v(xrectb.h3) v(xrectb.rxenb)
 .save v(xrectb.cl1) v(xrectb.cl2)
-.save v(xwells.bias) v(xmux.select_a) v(xmux.select_b) v(xmux.test_n) v(xmux.ck_n)
+.save v(xwells.bias) v(xmux.select_a) v(xmux.select_b) v(xmux.lowpass_a) v(xmux.lowpass_b)
+.save v(xmux.test_n) v(xmux.ck_n)
 .save v(xcmp.common) v(xcmp.drain_a) v(xcmp.drain_b)
 
 .control
@@ -156,7 +157,7 @@ foreach case $cases
     end
   end
 
-  * rectifier outputs: storage, output clamp, mux switches, comparator inputs and hold capacitors
+  * rectifier outputs: storage, output clamp, mux switches and filter, comparator inputs and hold capacitors
   let outputs = 0 * rail
   let mux = 0 * rail
   let inputs = 0 * rail
@@ -170,6 +171,7 @@ foreach case $cases
     let first = v(xrect{$side}.cl1)
     let second = v(xrect{$side}.cl2)
     let select = v(xmux.select_{$side})
+    let lowpass = v(xmux.lowpass_{$side})
     let held = v(in{$side})
     let drain = v(xcmp.drain_{$side})
     let outputs = larger(outputs, span(out, vss))
@@ -185,9 +187,12 @@ foreach case $cases
     let mux = larger(mux, span(select, test))
     let mux = larger(mux, span(select, vss))
     let mux = larger(mux, span(select, rail))
-    let mux = larger(mux, span(select, ck))
-    let mux = larger(mux, span(select, ck_n))
-    let mux = larger(mux, span(select, held))
+    let mux = larger(mux, span(select, lowpass))
+    let mux = larger(mux, span(lowpass, vss))
+    let mux = larger(mux, span(lowpass, rail))
+    let mux = larger(mux, span(lowpass, ck))
+    let mux = larger(mux, span(lowpass, ck_n))
+    let mux = larger(mux, span(lowpass, held))
     let mux = larger(mux, span(held, ck))
     let mux = larger(mux, span(held, ck_n))
     let mux = larger(mux, span(held, rail))

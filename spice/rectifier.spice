@@ -11,8 +11,10 @@ xst2 IN VSS h1 h2 rxenb WELL VDD VSS rectifier_stage
 xst3 IN VSS h2 h3 rxenb WELL VDD VSS rectifier_stage
 xst4 IN VSS h3 OUT rxenb WELL VDD VSS rectifier_stage
 
-* output storage, the smallest unit: the sampling switch keeps kickback off it
-xcs OUT VSS sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+* output storage. the top diode couples its driven node onto the output, and the mux's
+* low-pass keeps the hold capacitors off it at rf, so about 100 fF of its own holds the ripple
+* down; 50 and 200 fF gave less rectified output
+xcs OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * output clamp, three standard-vt diodes, off below about 1 V
 xcl1 OUT OUT cl1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl2 cl1 cl1 cl2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

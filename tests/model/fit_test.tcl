@@ -61,6 +61,18 @@ if {$status == 0} {
     check {[near [dict get $figures model_thr_b8_0_mv] -7.8 0.01]} "code-8 B threshold [dict get $figures model_thr_b8_0_mv] mV, wanted -7.8"
 }
 
+# a rise that starts late keeps the same pole and levels
+lassign [run delayed] status output folder
+check {$status == 0} "delayed runs: the bench failed: $output"
+if {$status == 0} {
+    set file [open [file join $folder model_params.txt]]
+    set delayed [values [read $file]]
+    close $file
+    foreach {name wanted} {rect_ideality 1.5 rect_efficiency 0.07 rect_tau_60_us 20.0 rect_tau_140_us 8.0} {
+        check {[near [dict get $delayed $name] $wanted 0.01]} "delayed runs: $name = [dict get $delayed $name], wanted $wanted"
+    }
+}
+
 # the model refuses a parameter file with a name missing
 if {$status == 0} {
     set file [open [file join $folder model_params.txt]]
