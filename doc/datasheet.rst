@@ -91,7 +91,7 @@ Operating conditions
        with RXEN low; the clamps hold the node to 0.75 to 1.00 V peak
        (overstress bench, sign-off run of commit 8178e41)
    * - Clock
-     - 10 to 100 kHz
+     - 10 to 100 kHz, full swing, with rise and fall times of at least 2 ns
 
 RXEN must be low while the supply ramps. Every latch and flip-flop then
 starts from its reset.
