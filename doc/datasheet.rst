@@ -98,11 +98,13 @@ starts from its reset.
 
 After the chip's own transmitter has driven the tanks, RXEN must stay low
 until the tanks have rung down, at least 1 us. A tank that still rings when
-RXEN rises charges one rectifier by about 190 mV at tt, which the first test
-of that band takes as a wake (``make transmit-listen``, recorded in the design
-notes with commit d6e4415). At
-tt the wells then need more than 10 us to recover from the transmitter, and a
-burst in that time reaches the comparator about 40% weaker.
+RXEN rises charges one rectifier by about 50 mV at tt, 29 mV more than the
+other, which the first test of that band takes as a wake (a one-off copy of
+``benches/transmit_listen.spice`` with the transmitter stopping as RXEN
+rises, commit 7d29089). At tt the wells then need more than 10 us to recover
+from the transmitter, and a burst in that time holds 0.53 mV at the first
+decision against 5.21 mV without the transmitter (``make transmit-listen``
+on commit 7d29089).
 
 Operation
 ---------
@@ -120,7 +122,13 @@ set while the other is clear.
 
 The input mux passes RECT_A and RECT_B, or FORCE_A and FORCE_B with TEST high.
 A sampling switch behind it opens for the high half of the clock, so the
-comparator decides on the value held at the rising edge.
+comparator decides on the value held at the rising edge. Ahead of each
+switch a 300 kohm poly resistor and the 90 fF of hold capacitors and
+comparator gates form a 30 ns low-pass, 82 times down at 433 MHz and 176
+times at 915 MHz (AC run of the mux and the extracted comparator on commit
+7d29089, tt), so the held value carries none of the rectifier outputs' RF
+ripple, whatever the RF phase at the clock edge. Each rectifier output has
+100 fF of storage of its own for that ripple.
 
 Tester procedure
 ----------------
@@ -316,17 +324,21 @@ most of the rectified current:
 with N = 4 stages, the coupling divider k measured by an AC run at rest, the
 ideality n and efficiency eta fitted at 60 and 140 mV peak (never at the
 100 mV comparison point), and one pole whose time constant follows the
-amplitude. Both rectifiers use the parameters fitted at 433 MHz, so the
+amplitude, fitted through the 2, 5 and 10 us levels so that the late start
+of the rise does not bend it. Both rectifiers use the parameters fitted at 433 MHz, so the
 915 MHz figures assume that the law does not change with the band. The
 comparator's threshold is its offset plus a step per code for
 each test, interpolated over the input common mode, with Gaussian noise of
 the two ``.noise`` figures. The tanks are the bench model's lumped
 equations, and the divider, code select and wake latches act as the
-circuit does, around the synthesisable sequencer.
+circuit does, around the synthesisable sequencer. The input mux passes the
+selected input to the comparator unchanged: its 30 ns low-pass acts on the
+RF carrier, which the model, a model of envelopes, does not carry.
 
 The model bench simulates its blocks at the corner, fits the parameters
-and runs the model. Its parameters at tt come from the run of commit
-8178e41, and those at ff, 70 C from a run on the sources of commit 19bdb28:
+and runs the model. Its parameters come from ``signoff sim`` of the model
+bench at tt and from ``make model-corners`` at ff, 70 C, both on commit
+7d29089:
 
 .. list-table::
    :header-rows: 1
@@ -335,17 +347,17 @@ and runs the model. Its parameters at tt come from the run of commit
      - tt
      - ff, 70 C
    * - Ideality n
-     - 1.43
-     - 5.12
+     - 8.59
+     - 6.00
    * - Coupling divider k
      - 0.902
      - 0.898
    * - Efficiency
-     - 0.068
-     - 0.347
+     - 0.310
+     - 0.403
    * - Time constant at 60 / 140 mV
-     - 21.0 / 8.5 us
-     - 4.5 / 3.6 us
+     - 22.7 / 14.3 us
+     - 5.7 / 5.0 us
    * - Resting output
      - 236 mV
      - 363 mV
@@ -353,14 +365,12 @@ and runs the model. Its parameters at tt come from the run of commit
      - +0.06 mV, 0.92 mV per code
      -
    * - Code-8 thresholds, 0 to 0.45 V common mode
-     - A +8.83 to +5.85 mV, B -10.39 to -4.73 mV
+     - A +8.86 to +5.85 mV, B -10.39 to -4.73 mV
      -
 
 The model's RECT_A minus RECT_B 10 us into a 100 mV 433 MHz burst lies
-10.5% above the transistors' at tt (13.60 against 12.30 mV, limit 15%) and
-0.26% below at ff, 70 C (34.89 against 34.98 mV; the model bench by
-``signoff sim`` at ss_cold and ff_hot, as ``make model-corners`` runs it, on
-the sources of commit 19bdb28). At ss, 0 C the 60 mV run barely moves the
+6.5% above the transistors' at tt (10.49 against 9.85 mV, limit 15%) and
+2.5% below at ff, 70 C (32.01 against 32.83 mV), in the same runs. At ss, 0 C the 60 mV run barely moves the
 outputs within 10 us, so no parameters can be fitted there and the model
 bench stops with an error. The model starts every burst from rest, and the
 listening receiver's lifted stack is not in it.
@@ -407,17 +417,19 @@ The plots are made by ``make power-sweep rectifier-corners plots``
    :width: 60%
 
 Supply power against clock frequency at tt, 1.8 V, with RXEN high and no
-RF (extracted layout, commit d7a431a): 49.0 nW at 10 kHz, 82.4 nW at
-20 kHz, 182.4 nW at 50 kHz and 349.3 nW at 100 kHz.
+RF (extracted layout, commit 7d29089): 49.0 nW at 10 kHz, 82.3 nW at
+20 kHz, 182.5 nW at 50 kHz and 349.4 nW at 100 kHz.
 
 .. image:: rectifier_output.png
    :width: 60%
 
 RECT_A minus RECT_B after a 100 mV 433 MHz burst starts, in the rectifier
 bench with the clocked comparator at each corner (extracted layout, commit
-d7a431a). The steps fall on the comparator clock's edges, where the
-sampling switch opens and closes; at ss, 0 C the step is about 7 mV
-(``doc/design_notes.rst``, Model).
+7d29089): 9.4 mV at tt, 0.7 mV at ss, 0 C and 31.0 mV at ff, 70 C 10 us
+into the burst. The step 9.5 us in falls where the sampling switch closes
+and the hold capacitors share their charge with the outputs (2.0 mV at tt,
+3.7 mV at ff, 70 C). Where the switch opens, 4.5 us in, the 100 fF output
+storage keeps the step below 0.2 mV.
 
 .. image:: model_latency.png
    :width: 60%

@@ -1231,9 +1231,9 @@ A 915 MHz burst set WAKE_A at ss, 0 C, 1.5 V
    drives the DAC through weaker gates than the bench's drivers and its mux
    switches on the held inputs, and either may lower the threshold, but
    neither was run apart. The diluted DAC step took the margin that had
-   hidden it (+10.3 mV at 0 V on the schematic). No fix yet: the row stands
-   on pending until the DAC is resized against the extracted load and the
-   case is run again.
+   hidden it (+10.3 mV at 0 V on the schematic). The cause was found later:
+   the rf ripple held at the switch's opening (Input mux, RF ripple on the
+   held inputs woke the other band).
 
 The power row no longer sees the tail fault
    The planted fault ``tail_on_in_reset`` aimed at the power row, which now
@@ -1244,6 +1244,102 @@ The power row no longer sees the tail fault
    at the resolve row (500 ns against 200 ns in a single-bench run of the
    faulted copy). Its build remakes the layout, because the drawing takes its
    nets from the schematic.
+
+Input mux
+---------
+
+RF ripple on the held inputs woke the other band
+   A 100 mV 433 MHz burst set WAKE_B when the B test decided 0.4 us into it,
+   after a low half with the sampling switch closed (early_decision bench,
+   ``signoff sim`` at tt, ss_cold and ff_hot, 1.5 V, six rf phases of the
+   burst start in each band, on the circuits of commit a7b3b37). WAKE_B set
+   at one phase at tt, with INA minus INB held at -5.99 mV when the switch
+   opened, and at two at ff, 70 C (-5.51 and -5.80 mV). Over the last
+   0.1 us before the edge the held difference swung from -6.3 to +7.1 mV at
+   tt and from -6.9 to +9.4 mV at ff, 70 C, while the rectified difference
+   was still under 0.5 mV. At ss, 0 C (-4.93 to +5.33 mV) and at 915 MHz (at most
+   6.3 mV in magnitude) no phase set the wrong wake.
+
+   Cause: the rectifier's output storage was the smallest MIM unit, the top
+   diode (W = 30 um) couples its driven node onto the output, and the
+   sampling switch passed that ripple to the hold capacitors with nothing
+   to filter it. The comparator decides on the value held at the rising
+   edge, and nothing on the chip sets the rf phase of that edge. The wake
+   benches could not show it: the other test decides 9.8 us into their
+   burst, a 100 kHz period holds a whole number of rf cycles, so every
+   decision samples the same phase, the rf was stepped on three breakpoints
+   a cycle with truncation control off, and the held difference was read as
+   a 0.1 us average.
+
+   Fix: a res_high_po_0p35 of l = 300 um (about 300 kohm) between the
+   source select and each sampling switch. Against the 90 fF of hold
+   capacitors and comparator gates it is a 30 ns pole, 82 times down at
+   433 MHz and 176 times at 915 MHz (one-off AC run of the mux and the
+   extracted comparator, tt, clock low, 0.23 V). It sits behind the select,
+   so calibration sees the same path as use.
+
+   The filter alone cost the rectifier a third of its output. The hold
+   capacitors, seen through the closed switch, had held down the ripple that
+   the top diode couples onto the output. Behind the filter the 10 fF
+   output kept the ripple that it used to carry only while the switch was
+   open, the top stage lost drive, and RECT_A minus
+   RECT_B 10 us into a 100 mV burst fell from 12.30 to 7.73 mV (the model
+   bench's 100 mV deck, switch closed, tt). The listening wake A bench with
+   that storage held 1.67 mV at tt, 1.8 V and 11.16 mV at ff, 70 C, 1.5 V
+   (``signoff sim``), against 3.12 and 15.25 mV in the sign-off run of
+   commit 8178e41. One-off runs of the model bench's 100 mV deck at tt on
+   the circuits of commit 7d29089, with each output storage in turn and, in
+   the last row, the mux of commit a7b3b37, gave:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output storage
+        - RECT_A minus RECT_B at 10 us
+      * - 2 um by 2 um MIM, about 10 fF
+        - 7.73 mV
+      * - 5 um by 5 um, about 55 fF
+        - 9.69 mV
+      * - 7 um by 7 um, about 105 fF
+        - 9.85 mV
+      * - 10 um by 10 um, about 210 fF
+        - 8.83 mV
+      * - 7 um by 7 um without the filter
+        - 10.85 mV
+
+   The storage is now the 7 um by 7 um unit. The rest of the loss is the
+   charge that the storage takes on top of the hold capacitors', and it is
+   smaller in the receiver, where the old output lost its storage whenever
+   the switch was open: the listening wake A bench holds 2.80 mV at tt,
+   1.8 V and 15.47 mV at ff, 70 C, 1.5 V (``signoff sim`` on the circuits of
+   commit 7d29089).
+
+   After the fix the early decision bench sets no wrong wake in its 36 runs,
+   and the held difference lies between -0.98 and +1.19 mV, with the sign
+   of the burst's own band at ff, 70 C (``signoff sim`` at the three
+   corners on the circuits of commit 7d29089). The wake B bench at ss, 0 C,
+   1.5 V now holds -1.24 mV at the A decision instead of -2.99 mV and sets
+   no WAKE_A, so the only_b miss was the same ripple.
+
+   From rest the larger output load costs more. The transmit-then-listen
+   case (``make transmit-listen`` on commit 7d29089) holds 0.53 mV at the
+   first decision after the transmitter and 5.21 mV without it at tt, 21.9
+   and 21.8 mV at ff, 70 C, against 6.12, 9.96, 30.40 and 30.31 mV in the
+   table under Transmit, then listen. A tank still ringing when RXEN rises
+   now leaves RECT_A at 49 mV, 29 mV above RECT_B, and 30.7 mV at the first
+   decision at tt, against 186, 203 and 210 mV (a one-off copy of the bench
+   with the transmitter stopping as RXEN rises, commit 7d29089).
+
+The held value needs the ripple resolved at the switch's opening
+   With the ripple present, the held value followed the timing of the
+   clock edge: at tt the ripple's slope is about 18 mV/ns, so picoseconds
+   of edge timing moved the held value by 0.1 mV between trtol = 7 and
+   trtol = 50 (the early decision bench at tt on the circuits of commit
+   a7b3b37). After the fix, halving the step (trtol = 50 against 6.25)
+   moved it by 0.006 mV at tt and 0.004 mV at ff, 70 C at 433 MHz, and by
+   0.021 mV at ff, 70 C and 0.024 mV at ss, 0 C at 915 MHz (one-off reruns
+   of the bench's decks on the circuits of commit 7d29089). The bench keeps
+   trtol = 50, 25 to 30 points per rf period, about a minute of CPU a run.
 
 Input clamp
 -----------
@@ -1771,6 +1867,21 @@ No model at ss, 0 C
    stack does not rise within a period, which the model does not have yet;
    the agreement row is read at tt.
 
+A rise that starts late
+   With the 100 fF output storage and the mux's low-pass, the rectifier's
+   rise starts later (0.17 mV at 1 us, 0.53 mV at 2 us, 1.54 mV at 5 us and
+   2.93 mV at 10 us at 60 mV, tt, model bench on the circuits of commit
+   7d29089). One pole from the burst start through the 5 and 10 us levels
+   then gave 53 us at 60 mV and steady levels only 2.56 times apart between
+   60 and 140 mV, which no ideality of the detector law reaches, so the fit
+   stopped. The pole is now fitted through the 2, 5 and 10 us levels with
+   its start left free: 22.7 us at 60 mV, 14.3 us at 140 mV, ideality 8.6
+   and efficiency 0.31, and the model's 10 us level at 100 mV lies 6.5%
+   above the transistors' (10.49 against 9.85 mV, same run). The model's
+   own pole still starts with the burst, so its 5 us level is 8.7% high.
+   The fit test runs a rise that starts 0.5 us late, which the old fit
+   refused.
+
 The model starts from rest
    The model's rectifiers start each burst at their resting level and hold
    no memory of the listening state, in which the wells' junction current
@@ -1798,8 +1909,9 @@ A kick on the rectifier outputs at ss, 0 C
    and returns at the falling edge. At tt the step is about 2.5 mV. The
    size matches the 7 mV by which the A test won below the resolve bench's
    threshold during the 915 MHz burst at ss, 1.5 V, 0 C (only_b), so the
-   sampling switch's opening is the likely cause of that wrong wake; it is
-   not yet traced.
+   sampling switch's opening was taken for the likely cause of that wrong
+   wake. The cause was the rf ripple held at the switch's opening (Input
+   mux).
 
 Sequencer flow
 --------------

@@ -325,3 +325,26 @@ the netlists, benches and design notes, and from hand calculation.
        the same resolution, the wake runs end at the other test's decision
        unless they cross, and the RF benches use KLU.
      - README, CPU time, from the last whole run (row cpu_budget)
+
+Review of the held value
+------------------------
+
+A whole-receiver case in which the other band's test decides early in a
+burst was run at every corner after the comparator was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Deciding 0.4 us into a 100 mV burst, the B test took the held RF
+       ripple as a win at tt and ff, 70 C.
+     - serious
+     - 300 kohm low-pass before each sampling switch, 100 fF rectifier
+       storage.
+     - early_decision

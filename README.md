@@ -9,7 +9,8 @@ rectifier sits in one isolated p-well, and a junction-referenced bias holds
 both wells about 0.3 V above VSS, so that forward body bias speeds the
 diodes. A wide diode each way on each tank node clamps the largest inputs.
 One clocked StrongARM comparator weighs rectifier A against rectifier B, so
-energy that reaches both tanks is common mode. The comparator alternates an A
+energy that reaches both tanks is common mode. A 30 ns low-pass ahead of each
+sampling switch keeps the rectifiers' RF ripple off the value it holds. The comparator alternates an A
 test and a B test, and a 5-bit capacitive offset DAC on each regeneration
 node sets each test's threshold in 2 mV steps. A win sets WAKE_A or WAKE_B,
 held until RXEN falls. A production trim sequencer finds the code of each
