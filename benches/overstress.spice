@@ -45,10 +45,10 @@ vtest test 0 0
 .save v(tank_a) v(tank_b) v(vdd) v(rxen) v(ck) v(test) v(rect_a) v(rect_b) v(well_a) v(well_b) v(ina) v(inb)
 .save v(xrecta.xst1.p) v(xrecta.xst1.n) v(xrecta.xst2.p) v(xrecta.xst2.n) v(xrecta.xst3.p) v(xrecta.xst3.n)
 .save v(xrecta.xst4.p) v(xrecta.xst4.n) v(xrecta.h1) v(xrecta.h2) v(xrecta.h3) v(xrecta.rxenb)
-.save v(xrecta.cl1) v(xrecta.cl2)
+.save v(xrecta.cl1) v(xrecta.cl2) v(xrecta.store)
 .save v(xrectb.xst1.p) v(xrectb.xst1.n) v(xrectb.xst2.p) v(xrectb.xst2.n) v(xrectb.xst3.p) v(xrectb.xst3.n)
 .save v(xrectb.xst4.p) v(xrectb.xst4.n) v(xrectb.h1) v(xrectb.h2) v(xrectb.h3) v(xrectb.rxenb)
-.save v(xrectb.cl1) v(xrectb.cl2)
+.save v(xrectb.cl1) v(xrectb.cl2) v(xrectb.store)
 .save v(xwells.bias) v(xmux.select_a) v(xmux.select_b) v(xmux.lowpass_a) v(xmux.lowpass_b)
 .save v(xmux.test_n) v(xmux.ck_n)
 .save v(xcmp.common) v(xcmp.drain_a) v(xcmp.drain_b)
@@ -157,7 +157,8 @@ foreach case $cases
     end
   end
 
-  * rectifier outputs: storage, output clamp, mux switches and filter, comparator inputs and hold capacitors
+  * rectifier outputs: storage and its switch, output clamp, mux switches and filter, comparator inputs
+  * and hold capacitors
   let outputs = 0 * rail
   let mux = 0 * rail
   let inputs = 0 * rail
@@ -170,6 +171,7 @@ foreach case $cases
     let out = v(rect_{$side})
     let first = v(xrect{$side}.cl1)
     let second = v(xrect{$side}.cl2)
+    let store = v(xrect{$side}.store)
     let select = v(xmux.select_{$side})
     let lowpass = v(xmux.lowpass_{$side})
     let held = v(in{$side})
@@ -179,6 +181,9 @@ foreach case $cases
     let outputs = larger(outputs, span(first, second))
     let outputs = larger(outputs, span(first, vss))
     let outputs = larger(outputs, span(second, vss))
+    let outputs = larger(outputs, span(out, store))
+    let outputs = larger(outputs, span(store, vss))
+    let outputs = larger(outputs, span(store, v(rxen)))
     let mux = larger(mux, span(out, test_n))
     let mux = larger(mux, span(out, test))
     let mux = larger(mux, span(out, select))

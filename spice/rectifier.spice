@@ -14,7 +14,14 @@ xst4 IN VSS h3 OUT rxenb WELL VDD VSS rectifier_stage
 * output storage. the top diode couples its driven node onto the output, and the mux's
 * low-pass keeps the hold capacitors off it at rf, so about 100 fF of its own holds the ripple
 * down; 50 and 200 fF gave less rectified output
-xcs OUT VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcs OUT store sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* bottom plate on VSS while RXEN is high, w=1 for a few hundred ohms against the storage's
+* 3.7 kohm at 433 MHz. with RXEN low it reaches VSS through about 9 kohm, which damps the
+* stack's first cycles under a transmitter; a storage held stiff there took the top stage's
+* shunt past 1.95 V at ss, 0 C
+xstore_switch store RXEN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xstore_damp store VSS VSS sky130_fd_pr__res_high_po_0p35 l=8
+
 * output clamp, three standard-vt diodes, off below about 1 V
 xcl1 OUT OUT cl1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcl2 cl1 cl1 cl2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -25,6 +32,9 @@ xcl3 cl2 cl2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * junction is its capacitance at 1.8 V reverse bias, scaled from the kit diode to the
 * shared well of eight W = 30 um diodes; its leakage, about 10 fA, is left out
 cwell WELL VDD 200f
+
+* storage bottom-plate estimate
+cstore store VSS 2f
 
 * wire load estimates
 ch1 h1 VSS 1f
