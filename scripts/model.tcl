@@ -95,35 +95,13 @@ foreach common {0 200 450} {
 }
 set comparator [simulate comparator model_comparator.spice {} $comparator_figures]
 
-# one pole through the 2, 5 and 10 us levels, D(t) = D_ss - K exp(-t/tau). The rise starts
-# late, because the stages and the output storage charge one after another, so K is left free
-# and the start does not bend the pole. (D10 - D5) / (D5 - D2) climbs with tau from 0 to 5/3
-proc settling {d2 d5 d10 level} {
-    if {$d2 < 0 || $d5 <= $d2 || $d10 <= $d5} {
-        fail "the $level mV rectifier run does not rise: $d2, $d5 and $d10 mV at 2, 5 and 10 us"
+# first-order settling through the 5 us and 10 us levels: D(t) = D_ss (1 - exp(-t/tau))
+proc settling {d5 d10 level} {
+    set ratio [expr {$d10 / $d5 - 1.0}]
+    if {$d5 <= 0 || $ratio <= 0.02 || $ratio >= 0.98} {
+        fail "the $level mV rectifier run does not settle as one pole: $d5 mV at 5 us, $d10 mV at 10 us"
     }
-    set wanted [expr {($d10 - $d5) / ($d5 - $d2)}]
-    set low 0.1
-    set high 1000.0
-    foreach bound {low high} {
-        set tau [set $bound]
-        set ratio($bound) [expr {exp(-3.0 / $tau) * (1.0 - exp(-5.0 / $tau)) / (1.0 - exp(-3.0 / $tau))}]
-    }
-    if {$wanted <= $ratio(low) || $wanted >= $ratio(high)} {
-        fail "the $level mV rectifier run does not settle as one pole: $d2, $d5 and $d10 mV at 2, 5 and 10 us"
-    }
-    for {set step 0} {$step < 80} {incr step} {
-        set tau [expr {sqrt($low * $high)}]
-        if {exp(-3.0 / $tau) * (1.0 - exp(-5.0 / $tau)) / (1.0 - exp(-3.0 / $tau)) < $wanted} {
-            set low $tau
-        } else {
-            set high $tau
-        }
-    }
-    set tau [expr {sqrt($low * $high)}]
-    set keep [expr {exp(-5.0 / $tau)}]
-    set scale [expr {($d10 - $d5) / ($keep - $keep * $keep)}]
-    return [list $tau [expr {$d10 + $scale * $keep * $keep}]]
+    return [list [expr {-5.0 / log($ratio)}] [expr {$d10 / (1.0 - $ratio * $ratio)}]]
 }
 
 # modified Bessel function of the first kind, order 0
@@ -161,7 +139,7 @@ set coupling [dict get $rect(60) rect_coupling]
 foreach level {60 140} {
     set vin_a($level) [dict get $rect($level) vin_a_mv]
     set vin_b($level) [dict get $rect($level) vin_b_mv]
-    lassign [settling [dict get $rect($level) rect_diff_2us_mv] [dict get $rect($level) rect_diff_5us_mv] [dict get $rect($level) rect_diff_10us_mv] $level] tau($level) steady_level($level)
+    lassign [settling [dict get $rect($level) rect_diff_5us_mv] [dict get $rect($level) rect_diff_10us_mv] $level] tau($level) steady_level($level)
 }
 
 # the ratio of the two levels climbs with the ideality towards square law

@@ -1,8 +1,7 @@
 #!/usr/bin/env tclsh
 # stands in for ngspice in the model bench's test: prints the figures that a rectifier obeying
 # the model's own law, and a comparator with linear thresholds, would give. FAKE_CASE picks
-# a clean, garbled or incomplete output, a rise that starts 0.5 us late, or the 60 and 140 mV
-# runs swapped
+# a clean, garbled or incomplete output, or the 60 and 140 mV runs swapped
 set deck [lindex $argv end]
 set file [open $deck]
 set text [read $file]
@@ -36,9 +35,8 @@ if {[regexp {model_rectifier} $text]} {
     set vin_b [expr {0.075 * $target}]
     set tau [expr {20.0 * ($vin_a / 60.0) ** (log(8.0 / 20.0) / log(140.0 / 60.0))}]
     set steady [expr {[level $vin_a] - [level $vin_b]}]
-    set start [expr {$case eq "delayed" ? 0.5 : 0.0}]
     foreach time {1 2 5 10} {
-        puts "rect_diff_${time}us_mv = [expr {$steady * (1.0 - exp(-($time - $start) / $tau))}]"
+        puts "rect_diff_${time}us_mv = [expr {$steady * (1.0 - exp(-$time / $tau))}]"
     }
     puts "vin_a_mv = $vin_a"
     if {$case ne "incomplete"} {

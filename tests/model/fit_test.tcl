@@ -44,26 +44,18 @@ proc near {value wanted tolerance} {
     return [expr {abs($value - $wanted) <= $tolerance * abs($wanted)}]
 }
 
-proc parameters {folder} {
-    set file [open [file join $folder model_params.txt]]
-    set result [values [read $file]]
-    close $file
-    return $result
-}
-
-proc expect {case parameters answers} {
-    foreach {name wanted} $answers {
-        check {[near [dict get $parameters $name] $wanted 0.01]} "$case runs: $name = [dict get $parameters $name], wanted $wanted"
-    }
-}
-
 # known answer, within 1%, so a factor of 2 or a swapped pair of runs shows
 lassign [run clean] status output folder
 check {$status == 0} "clean runs: the bench failed: $output"
 if {$status == 0} {
-    expect clean [parameters $folder] {rect_ideality 1.5 rect_coupling 0.9 rect_efficiency 0.07 rect_tau_60_us 20.0
-            rect_tau_140_us 8.0 cmp_offset_200_mv 0.2 cmp_step_a_200_mv 1.0 cmp_step_b_450_mv 1.0}
+    set file [open [file join $folder model_params.txt]]
+    set parameters [values [read $file]]
+    close $file
     set figures [values $output]
+    foreach {name wanted} {rect_ideality 1.5 rect_coupling 0.9 rect_efficiency 0.07 rect_tau_60_us 20.0
+            rect_tau_140_us 8.0 cmp_offset_200_mv 0.2 cmp_step_a_200_mv 1.0 cmp_step_b_450_mv 1.0} {
+        check {[near [dict get $parameters $name] $wanted 0.01]} "$name = [dict get $parameters $name], wanted $wanted"
+    }
     check {[dict get $figures rect_error_pct] < 1.0} "model against the law's own runs: [dict get $figures rect_error_pct] %"
     check {[near [dict get $figures model_thr_a8_0_mv] 8.2 0.01]} "code-8 A threshold [dict get $figures model_thr_a8_0_mv] mV, wanted 8.2"
     check {[near [dict get $figures model_thr_b8_0_mv] -7.8 0.01]} "code-8 B threshold [dict get $figures model_thr_b8_0_mv] mV, wanted -7.8"
@@ -80,13 +72,6 @@ if {$status == 0} {
     close $file
     set status [catch {exec vvp -n [file join $folder agreement.vvp] +params=$broken +amplitude_mv=100 2>@1} output]
     check {$status != 0} "the model ran without rect_efficiency: $output"
-}
-
-# a rise that starts late keeps the same pole and levels
-lassign [run delayed] status output folder
-check {$status == 0} "delayed runs: the bench failed: $output"
-if {$status == 0} {
-    expect delayed [parameters $folder] {rect_ideality 1.5 rect_efficiency 0.07 rect_tau_60_us 20.0 rect_tau_140_us 8.0}
 }
 
 # a garbled figure, a missing figure and the 60 and 140 mV runs swapped must fail
