@@ -98,13 +98,13 @@ starts from its reset.
 
 After the chip's own transmitter has driven the tanks, RXEN must stay low
 until the tanks have rung down, at least 1 us. A tank that still rings when
-RXEN rises charges one rectifier by about 50 mV at tt, 29 mV more than the
+RXEN rises charges one rectifier by about 42 mV at tt, 20 mV more than the
 other, which the first test of that band takes as a wake (a one-off copy of
 ``benches/transmit_listen.spice`` with the transmitter stopping as RXEN
-rises, commit 7d29089). At tt the wells then need more than 10 us to recover
-from the transmitter, and a burst in that time holds 0.53 mV at the first
-decision against 5.21 mV without the transmitter (``make transmit-listen``
-on commit 7d29089).
+rises, commit 64ecbed). At tt the wells then need more than 10 us to recover
+from the transmitter, and a burst in that time holds 1.06 mV at the first
+decision against 5.02 mV without the transmitter (``make transmit-listen``
+on commit 64ecbed).
 
 Operation
 ---------
@@ -305,7 +305,8 @@ stands on ``signoff/pending`` with its cause.
 The stretch rows are printed and gate nothing. A 60 mV peak burst at tt
 (wake_a_60mv, wake_b_60mv) prints no latency on transistors, because the
 held difference stays at +0.25 and -1.62 mV within the first period; the
-model from rest wakes at 39.85 us at 60 mV and not at 50 mV. The model's
+model from rest wakes at 39.85 us at 60 mV, and at 50 mV only in band B
+(59.85 us). The model's
 false-wake estimate (false_wakes) is 0 in 100,000 decisions.
 
 Model
@@ -324,8 +325,10 @@ most of the rectified current:
 with N = 4 stages, the coupling divider k measured by an AC run at rest, the
 ideality n and efficiency eta fitted at 60 and 140 mV peak (never at the
 100 mV comparison point), and one pole whose time constant follows the
-amplitude, fitted through the 2, 5 and 10 us levels so that the late start
-of the rise does not bend it. Both rectifiers use the parameters fitted at 433 MHz, so the
+amplitude. The pole is fitted from the burst start through the 5 and 10 us
+levels, so the parameters describe the first 10 us of the rise. The stack's
+late pole of about 33 us is not in the model. Both rectifiers use the
+parameters fitted at 433 MHz, so the
 915 MHz figures assume that the law does not change with the band. The
 comparator's threshold is its offset plus a step per code for
 each test, interpolated over the input common mode, with Gaussian noise of
@@ -338,7 +341,7 @@ RF carrier, which the model, a model of envelopes, does not carry.
 The model bench simulates its blocks at the corner, fits the parameters
 and runs the model. Its parameters come from ``signoff sim`` of the model
 bench at tt and from ``make model-corners`` at ff, 70 C, both on commit
-7d29089:
+64ecbed:
 
 .. list-table::
    :header-rows: 1
@@ -347,17 +350,17 @@ bench at tt and from ``make model-corners`` at ff, 70 C, both on commit
      - tt
      - ff, 70 C
    * - Ideality n
-     - 8.59
-     - 6.00
+     - 0.557
+     - 5.23
    * - Coupling divider k
      - 0.902
      - 0.898
    * - Efficiency
-     - 0.310
-     - 0.403
+     - 0.055
+     - 0.339
    * - Time constant at 60 / 140 mV
-     - 22.7 / 14.3 us
-     - 5.7 / 5.0 us
+     - 46.2 / 13.5 us
+     - 4.8 / 3.7 us
    * - Resting output
      - 236 mV
      - 363 mV
@@ -369,19 +372,21 @@ bench at tt and from ``make model-corners`` at ff, 70 C, both on commit
      -
 
 The model's RECT_A minus RECT_B 10 us into a 100 mV 433 MHz burst lies
-6.5% above the transistors' at tt (10.49 against 9.85 mV, limit 15%) and
-2.5% below at ff, 70 C (32.01 against 32.83 mV), in the same runs. At ss, 0 C the 60 mV run barely moves the
-outputs within 10 us, so no parameters can be fitted there and the model
-bench stops with an error. The model starts every burst from rest, and the
-listening receiver's lifted stack is not in it.
+10.0% above the transistors' at tt (10.84 against 9.86 mV, limit 15%) and
+0.7% above at ff, 70 C (33.00 against 32.77 mV), in the same runs. At ss,
+0 C the 60 mV run barely moves the outputs within 10 us, so no parameters
+can be fitted there and the model bench stops with an error. The model
+starts every burst from rest, and the listening receiver's lifted stack is
+not in it.
 
-The sensitivity sweeps (``make model-sweeps`` with the tt parameters in
-``tests/cases/model_params_tt.txt``, commit 8178e41) give:
+The sensitivity sweeps (``make model-sweeps PARAMS=build/model/params_tt.txt``,
+the tt parameters fitted by the model bench on commit bee9185) give:
 
 * latency from rest 19.85 us in both bands from 70 to 200 mV peak, 39.85 us
-  at 60 mV, and no wake within 60 us at 40 and 50 mV, with no wrong wake;
+  at 60 mV, 59.85 us for WAKE_B at 50 mV, and no wake within 60 us at 40 mV
+  nor for WAKE_A at 50 mV, with no wrong wake;
 * a tone at the source level that puts 100 mV on the addressed tank at its
-  centre sets WAKE_A from 310 to 590 MHz and WAKE_B from 660 to 1200 MHz,
+  centre sets WAKE_A from 310 to 590 MHz and WAKE_B from 650 to 1200 MHz,
   because the two series tanks share the source and both nodes see a large
   swing between the bands;
 * both tanks detuned by -3 to +3% still set the right wake at every point;
@@ -417,15 +422,15 @@ The plots are made by ``make power-sweep rectifier-corners plots``
    :width: 60%
 
 Supply power against clock frequency at tt, 1.8 V, with RXEN high and no
-RF (extracted layout, commit 7d29089): 49.0 nW at 10 kHz, 82.3 nW at
-20 kHz, 182.5 nW at 50 kHz and 349.4 nW at 100 kHz.
+RF (extracted layout, commit 64ecbed): 49.0 nW at 10 kHz, 82.3 nW at
+20 kHz, 182.5 nW at 50 kHz and 349.3 nW at 100 kHz.
 
 .. image:: rectifier_output.png
    :width: 60%
 
 RECT_A minus RECT_B after a 100 mV 433 MHz burst starts, in the rectifier
 bench with the clocked comparator at each corner (extracted layout, commit
-7d29089): 9.4 mV at tt, 0.7 mV at ss, 0 C and 31.0 mV at ff, 70 C 10 us
+64ecbed): 9.4 mV at tt, 0.6 mV at ss, 0 C and 30.9 mV at ff, 70 C 10 us
 into the burst. The step 9.5 us in falls where the sampling switch closes
 and the hold capacitors share their charge with the outputs (2.0 mV at tt,
 3.7 mV at ff, 70 C). Where the switch opens, 4.5 us in, the 100 fF output

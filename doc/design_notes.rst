@@ -1322,13 +1322,54 @@ RF ripple on the held inputs woke the other band
    no WAKE_A, so the only_b miss was the same ripple.
 
    From rest the larger output load costs more. The transmit-then-listen
-   case (``make transmit-listen`` on commit 7d29089) holds 0.53 mV at the
-   first decision after the transmitter and 5.21 mV without it at tt, 21.9
-   and 21.8 mV at ff, 70 C, against 6.12, 9.96, 30.40 and 30.31 mV in the
-   table under Transmit, then listen. A tank still ringing when RXEN rises
-   now leaves RECT_A at 49 mV, 29 mV above RECT_B, and 30.7 mV at the first
-   decision at tt, against 186, 203 and 210 mV (a one-off copy of the bench
-   with the transmitter stopping as RXEN rises, commit 7d29089).
+   case holds 1.06 mV at the first decision after the transmitter and
+   5.02 mV without it at tt, 22.1 and 22.0 mV at ff, 70 C (``make
+   transmit-listen`` on commit 64ecbed), against 6.12, 9.96, 30.40 and
+   30.31 mV in the table under Transmit, then listen. A tank still ringing
+   when RXEN rises now leaves RECT_A at 42 mV, 20 mV above RECT_B, and
+   23.5 mV at the first decision at tt, against 186, 203 and 210 mV (a
+   one-off copy of the bench with the transmitter stopping as RXEN rises,
+   commit 64ecbed).
+
+A storage held stiff took the overstress row past its limit at ss, 0 C
+   With the 7 um storage on VSS, the overstress bench at ss, 0 C (915 MHz,
+   2 V peak, RXEN low) reached 1.9763 V against 1.9498 V before (sign-off
+   run of commit 801f0fa). In the transmitter's first cycles the top stage's
+   coupled node dipped to -0.728 V while its shunt gate sat at 1.248 V. The
+   hold capacitors used to hang on the output through the closed switches,
+   a damped load, and a stiff one deepens the dip. One-off runs of that case
+   on the circuits of commit 7d29089 with the storage changed, and the
+   model bench's 100 mV deck at tt for the rectified output at 10 us:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Output storage
+        - Largest device voltage
+        - RECT_A minus RECT_B at 10 us
+      * - none beyond the 2 um unit
+        - 1.9505 V
+        - 7.73 mV
+      * - 4, 5 and 10 um on VSS
+        - 1.9596, 1.9650 and 1.9926 V
+        -
+      * - 7 um on VSS
+        - 1.9763 V
+        - 9.85 mV
+      * - 7 um behind 6, 8 and 12 um of res_high_po_0p35
+        - 1.9496, 1.9484 and 1.9474 V
+        - 8.62, 8.14 mV and less
+      * - 7 um, bottom plate switched to VSS by RXEN, 8 um of
+          res_high_po_0p35 with RXEN low
+        - 1.9486 V
+        - 9.86 mV
+
+   A series resistor damps the dip but costs the rectified output as much
+   as the storage gains. The storage's bottom plate is therefore switched
+   to VSS by RXEN (nfet, W = 1 um) and reaches VSS through about 9 kohm
+   while RXEN is low. ``signoff sim`` of the overstress bench on commit
+   64ecbed gives 1.949 V at ss, 0 C and 2.3965 V at ff, 70 C, where the row
+   was already missed.
 
 The held value needs the ripple resolved at the switch's opening
    With the ripple present, the held value followed the timing of the
@@ -1867,20 +1908,26 @@ No model at ss, 0 C
    stack does not rise within a period, which the model does not have yet;
    the agreement row is read at tt.
 
-A rise that starts late
+The rectifier's rise with the larger output load
    With the 100 fF output storage and the mux's low-pass, the rectifier's
-   rise starts later (0.17 mV at 1 us, 0.53 mV at 2 us, 1.54 mV at 5 us and
-   2.93 mV at 10 us at 60 mV, tt, model bench on the circuits of commit
-   7d29089). One pole from the burst start through the 5 and 10 us levels
-   then gave 53 us at 60 mV and steady levels only 2.56 times apart between
-   60 and 140 mV, which no ideality of the detector law reaches, so the fit
-   stopped. The pole is now fitted through the 2, 5 and 10 us levels with
-   its start left free: 22.7 us at 60 mV, 14.3 us at 140 mV, ideality 8.6
-   and efficiency 0.31, and the model's 10 us level at 100 mV lies 6.5%
-   above the transistors' (10.49 against 9.85 mV, same run). The model's
-   own pole still starts with the burst, so its 5 us level is 8.7% high.
-   The fit test runs a rise that starts 0.5 us late, which the old fit
-   refused.
+   rise starts later and bends less within 10 us (0.17 mV at 1 us, 0.54 mV
+   at 2 us, 1.52 mV at 5 us and 2.88 mV at 10 us at 60 mV, tt, model bench
+   on commit 64ecbed). On the circuits of commit 7d29089 the pole from the
+   burst start through the 5 and 10 us levels gave 60 and 140 mV steady
+   levels only 2.56 times apart, below the detector law's reach, and a pole
+   through the 2, 5 and 10 us levels with a free start was tried instead
+   (6.5% agreement there). On commit 64ecbed that fit put the levels 5.63
+   times apart, beyond the law's square-law reach, while the pole from the
+   burst start gives 3.02 (ideality 0.56) and 10.0% agreement (10.84
+   against 9.86 mV, model bench at tt on commit bee9185), so the fit is the
+   one from the burst start again. One-off runs of the 60 and 140 mV decks to 60.5 us
+   on commit 64ecbed show why
+   neither short fit is well conditioned: the levels reach 9.30 and
+   59.95 mV at 60 us on a late pole of about 33 us at both amplitudes,
+   towards about 11.2 and 68.8 mV, 6.1 times apart. The fitted ideality and
+   efficiency therefore describe the first 10 us of the rise, not its
+   steady state, and a corner or a circuit change that moves the 60 mV run
+   a little can take the fit out of the law's reach.
 
 The model starts from rest
    The model's rectifiers start each burst at their resting level and hold
