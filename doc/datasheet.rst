@@ -11,7 +11,7 @@ L = 0.35 um on the driven side) with 600 fF MIM coupling. All diodes of one
 rectifier share an isolated p-well, which a junction-referenced bias holds
 above VSS whenever the supply is up (0.30 V at tt with RXEN just raised in the
 rectifier bench on commit d7a431a, up to 0.39 V after a long idle in the wake
-benches of the sign-off run of commit 8178e41), so that forward body bias lowers their
+benches of the sign-off run of commit 579947c), so that forward body bias lowers their
 threshold. The bias is an off lvt pfet whose leakage the wells' own
 junctions take, so it needs no start-up and draws about 15 nW at tt (8.1 nA
 at 1.8 V in a one-off run of both rectifiers and the bias on commit 51c11aa). A wide
@@ -89,7 +89,7 @@ Operating conditions
    * - Largest input at a tank node
      - a source that would drive it to 1 V peak with RXEN high, or 2 V peak
        with RXEN low; the clamps hold the node to 0.75 to 1.00 V peak
-       (overstress bench, sign-off run of commit 8178e41)
+       (overstress bench, sign-off run of commit 579947c)
    * - Clock
      - 10 to 100 kHz, full swing, with rise and fall times of at least 2 ns
 
@@ -164,7 +164,7 @@ Every figure below names its source: the extracted layout (the drawn
 comparator extracted by Magic with its wiring capacitance, and the other
 blocks as schematics with junction areas), the schematic alone, or the
 real-number model. Unless a row says otherwise, it comes from the sign-off
-run of commit 8178e41 (``bash .ci/run`` in a clean clone with an empty HOME).
+run of commit 579947c (``bash .ci/run`` in a clean clone with an empty HOME).
 Noise figures come from ``.noise`` at rest and are estimates, because
 ngspice has no periodic noise analysis and its devices are silent in
 transient.
@@ -177,9 +177,9 @@ transient.
      - Condition
      - Source
    * - Wake latency, 100 mV peak, each band
-     - no crossing of 16 mV within the first period at any corner (held 3.12
-       and 0.79 mV at tt, 1.8 V; 15.25 and 12.57 mV at ff, 1.5 V, 70 C; -0.92
-       and -2.99 mV at ss, 1.5 V, 0 C), limit 30 us
+     - no crossing of 16 mV within the first period at any corner (held 2.78
+       and 2.40 mV at tt, 1.8 V; 15.43 and 15.89 mV at ff, 1.5 V, 70 C; +0.06
+       and -0.37 mV at ss, 1.5 V, 0 C), limit 30 us
      - receiver that has listened, 100 kHz, codes at 8
      - extracted layout
    * - Wake latency, 100 mV peak, from rest
@@ -187,8 +187,10 @@ transient.
      - tt, 100 kHz, codes at 8, worst clock phase
      - model
    * - Wrong wake during a burst
-     - none, except WAKE_A during a 915 MHz burst at ss, 1.5 V, 0 C
-     - every corner, both bands
+     - none, with the other test deciding 9.8 us into the burst and, over six
+       RF phases of the burst start, 0.4 us into it (held difference -0.97 to
+       +1.20 mV there)
+     - every corner, 1.5 V, both bands
      - extracted layout
    * - Wakes with RXEN low, 100 mV peak 433 MHz
      - none
@@ -209,39 +211,39 @@ transient.
      - tt, 1.8 V, 27 C, 10 kHz, RXEN high, TEST low, no RF
      - extracted layout and the sequencer's library leakage (0.357 nW)
    * - Comparator decision, 1 mV beyond threshold, code 31
-     - 84.2 ns at 0.45 V, 70.0 ns at 0 V common mode (limit 200 ns)
+     - 84.3 ns at 0.45 V, 70.1 ns at 0 V common mode (limit 200 ns)
      - ss, 1.5 V, 0 C
      - extracted layout
    * - Code-8 threshold of the A test
      - +5.09 mV at 0 V, +4.22 mV at 0.2 V, +3.16 mV at 0.45 V common mode (ss,
-       0 C); +9.34 to +5.91 mV at tt; +11.22 to +7.66 mV at ff, 70 C
+       0 C); +9.28 to +5.91 mV at tt; +11.22 to +7.59 mV at ff, 70 C
        (specified 16 mV within 20%)
      - 0, 0.2 and 0.45 V common mode
      - extracted layout
    * - Trimmed threshold error
-     - within 3 mV at 28 of 30 samples for A (sample 9 at 3.76 mV) and 29 of
-       30 for B (worst 2.10 mV); sample 30 reaches code 31 without the wanted
-       threshold
+     - within 3 mV at every sample for A (worst 2.43 mV) and at 29 of 30
+       for B (worst 2.55 mV); sample 4 reaches code 31 at 12.49 mV, 3.51 mV
+       short of the wanted threshold
      - ss, 1.5 V, 0 C, mismatch seeds 1 to 30, wanted code 8
      - extracted layout
    * - Idle RECT_A minus RECT_B over mismatch
-     - 1.27 mV sigma at tt, 1.19 mV at ss, 0 C, 1.94 mV at ff, 1.95 V, 70 C
+     - 1.22 mV sigma at tt, 1.15 mV at ss, 0 C, 1.54 mV at ff, 1.95 V, 70 C
      - 30 samples
      - extracted layout
    * - Largest voltage across a device at the largest inputs
-     - 1.9498 V at ss, 2.395 V at ff (limit 1.95 V)
+     - 1.9490 V at ss, 2.3965 V at ff (limit 1.95 V)
      - ss, 1.5 V, 0 C and ff, 1.95 V, 70 C
      - extracted layout
    * - RECT_A minus RECT_B 10 us into a 100 mV 433 MHz burst
-     - 12.30 mV on transistors, 13.60 mV in the model (10.5%, limit 15%)
+     - 9.86 mV on transistors, 10.84 mV in the model (10.0%, limit 15%)
      - tt, outputs loaded by the input mux with the switch closed
      - schematic and model
    * - Rectifier output noise, RECT_A minus RECT_B
-     - 0.303 mV rms, 1 Hz to 1 GHz (estimate)
+     - 0.234 mV rms, 1 Hz to 1 GHz (estimate)
      - tt, at rest, RXEN high
      - schematic, .noise
    * - Noise added by the input mux and hold capacitors
-     - 0.233 mV rms, 1 Hz to 1 GHz (estimate)
+     - 0.289 mV rms, 1 Hz to 1 GHz (estimate)
      - tt, clock low, 0.1 V common mode
      - extracted layout, .noise
    * - False wakes in 100,000 decisions with no RF
@@ -260,7 +262,7 @@ transient.
 Unmet rows
 ----------
 
-The rows below are not met in the sign-off run of commit 8178e41, and each
+The rows below are not met in the sign-off run of commit 579947c, and each
 stands on ``signoff/pending`` with its cause.
 
 .. list-table::
@@ -271,40 +273,37 @@ stands on ``signoff/pending`` with its cause.
      - Best figure
    * - Wake latency (main_a_typical, main_b_typical, wake_a, wake_b)
      - at most 30 us
-     - no crossing of 16 mV within the first period; 15.25 mV held at
-       433 MHz, ff, 1.5 V, 70 C (on the schematic, run of commit 61c0010,
-       29.7 us there); out of reach for this stack, with four recorded
-       attempts each
-   * - only_b
-     - no wrong wake
-     - WAKE_A during a 915 MHz burst at ss, 1.5 V, 0 C; none elsewhere
-   * - trim_a, trim_b
+     - no crossing of 16 mV within the first period; 15.89 mV held at
+       915 MHz, ff, 1.5 V, 70 C (on the schematic, run of commit 61c0010,
+       wake A crossed there, 29.7 us); out of reach for this stack, with
+       four recorded attempts each
+   * - trim_b
      - within 3 mV at every sample
-     - 3.76 mV (A, sample 9) and 2.10 mV (B); sample 30 reaches code 31
-       without the wanted threshold
+     - 3.51 mV at sample 4, which reaches code 31 short of the wanted
+       threshold; 2.55 mV at the others
    * - power
      - at most 40 nW
      - 49.04 nW (37.4 nW on the schematic, run of commit 61c0010)
    * - threshold_a, threshold_b (project rows)
      - 12.8 to 19.2 mV
-     - -13.28 mV (B, ff, 70 C, 0 V) within, the other points 3.16 to
+     - -13.28 mV (B, ff, 70 C, 0 V) within, the other points 1.97 to
        11.22 mV in magnitude
    * - dac_polarity_a, dac_polarity_b (project rows)
      - at least 4 mV
-     - +3.16 and -1.97 mV at ss, 0 C, 0.45 V; +5.09 and -6.59 mV at 0 V
-   * - trim_wake_a, trim_wake_b (project rows)
+     - +3.16 and -1.97 mV at ss, 0 C, 0.45 V; +5.09 and -6.66 mV at 0 V
+   * - trim_wake_b (project row)
      - within 3 mV
-     - 3.84 mV (A, sample 9), 2.11 mV (B); sample 30 as for trim
+     - 3.56 mV at sample 4, as for trim_b; 2.56 mV at the others
    * - overstress (project row)
      - at most 1.95 V
-     - 2.395 V at ff, 70 C; 1.9498 V at ss, 0 C
+     - 2.3965 V at ff, 70 C; 1.9490 V at ss, 0 C
    * - rectifier_idle_offset (project row)
      - at most 1.5 mV sigma
-     - 1.94 mV at ff, 70 C; 1.27 mV at tt, 1.19 mV at ss, 0 C
+     - 1.54 mV at ff, 70 C; 1.22 mV at tt, 1.15 mV at ss, 0 C
 
 The stretch rows are printed and gate nothing. A 60 mV peak burst at tt
 (wake_a_60mv, wake_b_60mv) prints no latency on transistors, because the
-held difference stays at +0.25 and -1.62 mV within the first period; the
+held difference stays at +0.78 and -0.21 mV within the first period; the
 model from rest wakes at 39.85 us at 60 mV, and at 50 mV only in band B
 (59.85 us). The model's
 false-wake estimate (false_wakes) is 0 in 100,000 decisions.
@@ -401,7 +400,7 @@ sky130_fd_sc_hd and goes through the stock OpenROAD flow by ``make flow``
 timed at ss_n40C_1v44 and ff_n40C_1v95 in one run with a 5% derate and a
 100 ns clock, a hundred times the fastest comparator clock. After routing
 the worst setup slack is 20.83 ns, the worst hold slack 0.22 ns and the
-detailed route has no violation (run of commit 8178e41).
+detailed route has no violation (run of commit 579947c).
 
 The self-checking bench (``benches/logic.sv``, ``make logic``) runs the
 sequencer in Icarus around the model's divider, clock gate, code select and
@@ -464,5 +463,5 @@ and B DAC banks beside it, and the input pair as a1 b1 over b2 a2 with
 dummies and the four hold capacitors over it. The right half mirrors the
 left. The block is 6204 um2 with 459.9 fF of extracted wiring; Magic's and
 the kit's KLayout DRC find no violation, and LVS matches the schematic
-(the sign-off run of commit 8178e41). Every figure in the results above
+(the sign-off run of commit 579947c). Every figure in the results above
 simulates this extracted comparator.

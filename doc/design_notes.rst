@@ -1361,7 +1361,7 @@ A storage held stiff took the overstress row past its limit at ss, 0 C
         - 8.62, 8.14 mV and less
       * - 7 um, bottom plate switched to VSS by RXEN, 8 um of
           res_high_po_0p35 with RXEN low
-        - 1.9486 V
+        - 1.9490 V
         - 9.86 mV
 
    A series resistor damps the dip but costs the rectified output as much
@@ -1369,7 +1369,19 @@ A storage held stiff took the overstress row past its limit at ss, 0 C
    to VSS by RXEN (nfet, W = 1 um) and reaches VSS through about 9 kohm
    while RXEN is low. ``signoff sim`` of the overstress bench on commit
    64ecbed gives 1.949 V at ss, 0 C and 2.3965 V at ff, 70 C, where the row
-   was already missed.
+   was already missed; the last row of the table comes from that run and
+   the model bench at tt on the same circuits.
+
+   In the sign-off run of commit 579947c the early decision bench sets no
+   wrong wake in its 36 runs (held -0.97 to +1.20 mV), the wake benches set
+   none at any corner (+0.06 and -0.37 mV held at the other test's decision
+   at ss, 0 C, 1.5 V, for 433 and 915 MHz), and the listening receiver holds
+   2.78 and 2.40 mV at tt, 1.8 V and 15.43 and 15.89 mV at ff, 70 C, 1.5 V,
+   against 3.12, 0.79, 15.25 and 12.57 mV in the sign-off run of commit
+   8178e41. The filter resistors and the storage's switch and resistor draw
+   mismatch of their own, so the mismatch samples of the trim and idle
+   benches moved: trim_a and trim_wake_a now hold at all 30 samples, and
+   trim_b misses at sample 4 instead of sample 30.
 
 The held value needs the ripple resolved at the switch's opening
    With the ripple present, the held value followed the timing of the

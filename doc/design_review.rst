@@ -346,5 +346,5 @@ burst was run at every corner after the comparator was drawn.
        ripple as a win at tt and ff, 70 C.
      - serious
      - 300 kohm low-pass before each sampling switch, 100 fF rectifier
-       storage.
+       storage switched by RXEN.
      - early_decision

@@ -30,8 +30,8 @@ TANK_B ──┴── clamp ── rectifier B ── RECT_B ─┘     │    
 
 ## Results
 
-The figures below come from the sign-off run of commit 8178e41 (`bash
-.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-21), read
+The figures below come from the sign-off run of commit 579947c (`bash
+.ci/run` in a clean clone with an empty HOME, 8 cores, 2026-12-23), read
 from its report and run folders. The comparator's configuration ended
 SIGNOFF PASS and the receiver's SIGNOFF OPEN, with every failure on
 `signoff/pending`. The comparator in every transistor figure is the drawn
@@ -42,33 +42,33 @@ over the 0.1 us before the other test's decision, 9.8 us into the burst.
 
 | row | limit | figure | where | status |
 |---|---|---|---|---|
-| main_a_typical | at most 30 us | no crossing of 16 mV, so no latency; 3.12 mV held at 239 mV common mode | tt | pending, out of reach |
-| main_b_typical | at most 30 us | no crossing of 16 mV, so no latency; 0.79 mV held at 238 mV common mode | tt | pending, out of reach |
-| wake_a | at most 30 us | no crossing at any corner; 15.25 mV held at ff_hot, 2.74 mV at tt, -0.92 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
-| wake_b | at most 30 us | no crossing at any corner; 12.57 mV held at ff_hot, 0.90 mV at tt, -2.99 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
-| only_a_typical, only_b_typical, only_a | 0 | 0 | every point | met |
-| only_b | 0 | WAKE_A set at ss_cold, 1.5 V with -2.99 mV held; 0 elsewhere | every corner, 1.5 V | pending |
+| main_a_typical | at most 30 us | no crossing of 16 mV, so no latency; 2.78 mV held at 238 mV common mode | tt | pending, out of reach |
+| main_b_typical | at most 30 us | no crossing of 16 mV, so no latency; 2.40 mV held at 238 mV common mode | tt | pending, out of reach |
+| wake_a | at most 30 us | no crossing at any corner; 15.43 mV held at ff_hot, 2.70 mV at tt, +0.06 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
+| wake_b | at most 30 us | no crossing at any corner; 15.89 mV held at ff_hot, 2.29 mV at tt, -0.37 mV at ss_cold | every corner, 1.5 V | pending, out of reach |
+| only_a_typical, only_b_typical, only_a, only_b | 0 | 0 | every point | met |
 | disabled | 0 wakes | 0 | tt, ss_cold, ff_hot | met |
 | common_mode | 0 wakes | 0 over four decisions | tt, ss_cold, ff_hot | met |
-| trim_a | at most 3 mV | 3.76 mV (sample 9); sample 30 reaches code 31 without the wanted threshold and prints no error | ss_cold, 30 samples | pending |
-| trim_b | at most 3 mV | 2.10 mV (sample 21); sample 30 prints no error | ss_cold, 30 samples | pending |
-| resolve | at most 200 ns | 84.2 ns at 0.45 V (70.0 ns at 0 V) | ss_cold | met |
+| trim_a | at most 3 mV | 2.43 mV (sample 2) | ss_cold, 30 samples | met |
+| trim_b | at most 3 mV | 3.51 mV (sample 4, at code 31); 2.55 mV for the others | ss_cold, 30 samples | pending |
+| resolve | at most 200 ns | 84.3 ns at 0.45 V (70.1 ns at 0 V) | ss_cold | met |
 | power | at most 40 nW | 49.04 nW (37.4 nW on the schematic in the run of commit 61c0010; 36.9 nW for the devices of an earlier drawing without their wiring, a one-off run in the design notes) | tt | pending |
-| model_agreement | at most 15% | 10.51%: RECT_A minus RECT_B 10 us into a 100 mV burst, 13.60 mV in the model against 12.30 mV on transistors | tt | met |
+| model_agreement | at most 15% | 9.96%: RECT_A minus RECT_B 10 us into a 100 mV burst, 10.84 mV in the model against 9.86 mV on transistors | tt | met |
 | logic_bench | 0 | 0 failures in 219 cases | Icarus, around the model | met |
 | logic_reset | 0 | 0 | Icarus | met |
 | setup_slack, hold_slack | at least 0 ns | 20.83 ns and 0.22 ns after routing | slow and fast library corners, 5% derate | met |
 | route_violations | 0 | 0 | OpenROAD flow | met |
 | false_wakes (stretch) | 0 | 0 in 100,000 model decisions under .noise-estimated noise (an estimate) | tt | printed |
-| wake_a_60mv, wake_b_60mv (stretch) | at most 30 us | no latency: +0.25 and -1.62 mV held within the first period | tt | printed |
-| overstress (project) | at most 1.95 V | 2.395 V at ff_hot; 1.9498 V at ss_cold | ss_cold, ff_hot | pending |
-| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | A: +9.34 to +5.91 mV at tt, +5.09 to +3.16 mV at ss_cold, +11.22 to +7.66 mV at ff_hot (0 to 0.45 V); B mirrors it, -13.28 mV at ff_hot, 0 V within the band | tt, ss_cold, ff_hot | pending |
-| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | +3.16 and -1.97 mV at 0.45 V; +5.09 and -6.59 mV at 0 V | ss_cold | pending |
-| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.94 mV at ff_hot; 1.27 mV at tt, 1.19 mV at ss_cold | tt, ss_cold, ff_hot, 30 samples | pending |
+| wake_a_60mv, wake_b_60mv (stretch) | at most 30 us | no latency: +0.78 and -0.21 mV held within the first period | tt | printed |
+| early_decision (project) | 0 | 0 in 36 runs; INA minus INB held at the decision from -0.97 to +1.20 mV | every corner, 1.5 V, both bands, six rf phases | met |
+| overstress (project) | at most 1.95 V | 2.3965 V at ff_hot; 1.9490 V at ss_cold | ss_cold, ff_hot | pending |
+| threshold_a, threshold_b (project) | 12.8 to 19.2 mV | A: +9.28 to +5.91 mV at tt, +5.09 to +3.16 mV at ss_cold, +11.22 to +7.59 mV at ff_hot (0 to 0.45 V); B mirrors it, -13.28 mV at ff_hot, 0 V within the band | tt, ss_cold, ff_hot | pending |
+| dac_polarity_a, dac_polarity_b (project) | at least 4 mV | +3.16 and -1.97 mV at 0.45 V; +5.09 and -6.66 mV at 0 V | ss_cold | pending |
+| rectifier_idle_offset (project) | at most 1.5 mV sigma | 1.54 mV at ff_hot; 1.22 mV at tt, 1.15 mV at ss_cold | tt, ss_cold, ff_hot, 30 samples | pending |
 | reenable, reenable_start (project) | 0 wakes, starts set | 0 wakes, WAKE_A set at the start | tt, ss_cold, ff_hot | met |
 | enable_sequences (project) | 0 | 0 | tt, ss_cold, ff_hot | met |
-| trim_wake_a (project) | at most 3 mV | 3.84 mV (sample 9), 3.25 mV (sample 1); sample 30 prints no error | ss_cold, 30 samples | pending |
-| trim_wake_b (project) | at most 3 mV | 2.11 mV (sample 21); sample 30 prints no error | ss_cold, 30 samples | pending |
+| trim_wake_a (project) | at most 3 mV | 2.47 mV (sample 2) | ss_cold, 30 samples | met |
+| trim_wake_b (project) | at most 3 mV | 3.56 mV (sample 4, at code 31); 2.56 mV for the others | ss_cold, 30 samples | pending |
 
 Every planted fault is caught: the comparator's tail on the delayed clock
 fails the resolve row (500 ns), rectifier B's well feed on WELL_A fails the
@@ -76,7 +76,7 @@ reenable row (a wake after re-enable) and moves the model's figures (230 mV
 of idle difference in a model-bench run on a faulted copy of commit 19bdb28's
 sources, `doc/design_notes.rst`), a search that keeps its bit
 on a lost test fails the logic bench (205 failures), all in the run of
-commit 8178e41, and a DAC unit drawn on
+commit 579947c, and a DAC unit drawn on
 the other regeneration node fails the comparator's LVS.
 
 `doc/datasheet.rst` is the reference manual: ports, operating conditions,
@@ -87,7 +87,7 @@ sweeps, the sequencer's flow and the plots.
 The comparator's own configuration (`signoff/comparator.toml`, kind analog)
 ends SIGNOFF PASS: the kit's KLayout deck and Magic find no DRC violation,
 LVS matches the schematic, the block is 6204 um2 with 459.9 fF of extracted
-wiring, the extracted comparator resolves in 84.2 ns at ss_cold (limit
+wiring, the extracted comparator resolves in 84.3 ns at ss_cold (limit
 200 ns), and the planted layout fault, a DAC unit drawn on the other
 regeneration node, is caught by LVS. The receiver's configuration ends
 SIGNOFF OPEN.
@@ -99,8 +99,8 @@ the rest, raises the power from 37.4 nW on the schematic (run of commit 61c0010)
 to 49.04 nW, over
 the 40 nW limit; the regeneration nodes' wiring dilutes the DAC step, so the
 code-8 thresholds fall (the dac_polarity
-rows now miss at 0.45 V), the trim no longer spans every sample's offset at
-ss_cold, and at ss_cold, 1.5 V a 915 MHz burst set WAKE_A. The mirrored
+rows now miss at 0.45 V) and the trim no longer spans every sample's offset at
+ss_cold. The mirrored
 drawing keeps the comparator's own offset near zero (+7.59 and -7.41 mV at
 code 8, tt, 0.2 V). `doc/design_notes.rst` (Comparator layout) has the
 causes, the attempts on the power and the next steps: the DAC units and the
@@ -109,12 +109,12 @@ release chain resized against the extracted load.
 The wake benches meet the burst with a receiver that has listened: RXEN is
 high from the operating point, both wakes are clear, and the wells and the
 stack rest where the wells' junction current leaves them (wells at 390 mV and
-rectifier outputs at 229 mV at tt). The burst starts just after a decision of
+rectifier outputs at 234 mV at tt). The burst starts just after a decision of
 its own test, and the other test decides 9.8 us into it with RF present. The
 crossing of 16 mV is read on the held comparator inputs while the sampling
 switch is closed. On the schematic (run of commit 61c0010) wake A crossed
 9.7 us into the burst at ff, 70 C, 1.5 V, a worst-phase latency of 29.7 us;
-with the drawn comparator it holds 15.25 mV there and does not cross.
+with the drawn comparator it holds 15.43 mV there and does not cross.
 Elsewhere the held difference stays well below 16 mV within the first
 period, because the junction current that lifts the resting stack takes the
 upper stages' forward bias away. The four wake rows carry out_of_reach
@@ -122,6 +122,16 @@ records in the locked limits (`signoff/out_of_reach/`, four attempts each),
 so the report prints them as unmet and recorded out of reach, and
 `doc/design_notes.rst` has every attempt on the rectifier with its figures.
 `make wake-long` runs both bands at tt on to the wake.
+
+The early decision bench (`benches/early_decision.spice`) lets the other
+band's test decide 0.4 us into a 100 mV burst, after a whole low half with
+the sampling switch closed, with the burst's start stepped over six RF
+phases in each band at every corner at 1.5 V. Without the input mux's
+low-pass the rectifier outputs' RF ripple, held when the switch opened, set
+WAKE_B at tt and ff, 70 C; with it the held difference stays within -0.97
+to +1.20 mV and no run sets a wrong wake. `doc/design_notes.rst` (Input mux)
+has the runs, the rectifier's output storage that the filter needs, and the
+storage's switch that keeps the overstress row met at ss, 0 C.
 
 ## Commands
 
@@ -172,37 +182,35 @@ awk and time (which the flow scripts call) from Debian. The plots need gnuplot
 
 ## CPU time
 
-Wall time of each run in the sign-off run of commit 545f1f6, the last whole
+Wall time of each run in the sign-off run of commit 579947c, the last whole
 run (`git clone . /tmp/clean`, empty HOME, `bash .ci/run`), with eight runs
 side by side on 8 cores, one thread each, taken from the first and last file
 of each run folder. Every run was bounded by simulated time or by its steps,
-not by a time limit. The whole `.ci/run` took 37 minutes and 249
-CPU-minutes (the shell's user time), and its longest run was a common-mode
-run of 12.3 minutes. The model bench, which starts about 20 minutes in,
-took 11.1 minutes, and the planted faults ran for 2.0 minutes after the
-last row. Its figures equal those of the run of commit 8178e41, which the
-tables above quote.
+not by a time limit. The whole `.ci/run` took 37 minutes and 267
+CPU-minutes (the shell's user time), and its longest run was the model
+bench, 11.7 minutes, which starts about 18 minutes in. The planted faults
+ran for 2.2 minutes after the last row.
 
 | configuration | bench | runs | minutes per run | minutes in all |
 |---|---|---|---|---|
-| olowur | trim | 30 | 1.7 to 2.8 | 62 |
-| olowur | wake_b | 5 | 6.9 to 8.3 | 38 |
-| olowur | common_mode | 3 | 10.6 to 12.3 | 35 |
-| olowur | overstress | 8 | 1.6 to 5.6 | 26 |
-| olowur | resolve | 9 | 2.5 to 2.8 | 24 |
-| olowur | disabled | 3 | 6.7 to 8.0 | 22 |
-| olowur | wake_a | 5 | 3.3 to 3.8 | 18 |
-| olowur | model | 1 | 11.1 | 11 |
-| olowur | rectifier_idle | 90 | 0.1 | 6 |
+| olowur | trim | 30 | 1.7 to 2.1 | 54 |
+| olowur | early_decision | 36 | 0.5 to 1.4 | 34 |
+| olowur | wake_b | 5 | 6.2 to 6.8 | 33 |
+| olowur | common_mode | 3 | 9.2 to 10.5 | 30 |
+| olowur | resolve | 9 | 2.3 to 3.4 | 26 |
+| olowur | overstress | 8 | 1.5 to 5.4 | 24 |
+| olowur | disabled | 3 | 5.7 to 7.0 | 19 |
+| olowur | wake_a | 5 | 3.0 to 3.4 | 16 |
+| olowur | model | 1 | 11.7 | 12 |
+| olowur | rectifier_idle | 90 | 0.1 | 5 |
 | comparator | resolve | 2 | 2.2 to 2.3 | 5 |
-| olowur | blocks | 3 | 0.9 to 1.1 | 3 |
-| olowur | faults (resolve, reenable, logic) | 3 | 0.0 to 2.0 | 2 |
-| olowur | flow | 1 | 1.9 | 2 |
+| olowur | blocks | 3 | 1.3 to 1.5 | 4 |
+| olowur | faults (resolve, reenable, logic) | 3 | 0.0 to 2.2 | 3 |
+| olowur | flow | 1 | 1.5 | 2 |
 | olowur | reenable, power, logic | 5 | under 0.5 | 1 |
-| | | | total | 255 |
+| | | | total | 268 |
 
 The table's minutes are run-folder wall times with eight runs sharing the
-cores, so they exceed the shell's 249 CPU-minutes. The machine's speed
-varies between runs by more than a third: the same sign-off took 49 minutes
-and 334 CPU-minutes in the run of commit 8178e41. Both stay within the
-plan's 60 minutes and 450 CPU-minutes.
+cores. The machine's speed varies between runs by more than a third: the
+sign-off of commit 8178e41 took 49 minutes and 334 CPU-minutes for fewer
+runs. The last run stays within 45 minutes and 300 CPU-minutes.
