@@ -183,7 +183,8 @@ transient.
      - receiver that has listened, 100 kHz, codes at 8
      - extracted layout
    * - Wake latency, 100 mV peak, from rest
-     - 19.85 us, both bands
+     - 19.85 us, both bands (``make model-sweeps`` with the parameters of
+       commit bee9185)
      - tt, 100 kHz, codes at 8, worst clock phase
      - model
    * - Wrong wake during a burst

@@ -2013,3 +2013,15 @@ Every result code of the search
    difference halfway between two of the model's thresholds, so that every
    result code 0 to 31 of each search is reached (219 cases, 0 failures in
    the sign-off run of commit 8178e41).
+
+A forced difference on a threshold
+   The tt parameters fitted on the circuits of commit 7d29089 put the
+   code-6 A threshold at 0.1 V exactly on 6.000 mV (-0.375 mV offset and
+   1.0625 mV a code), which the wanted-code-3 cases force. The bench's
+   expected code compares the wanted difference, the model compares
+   FORCE_A minus FORCE_B, and the last bit of rounding differs, so four
+   cases read code 6 where the bench expected 5 (``make logic`` with that
+   file in place of ``tests/cases/model_params_tt.txt``). The logic bench
+   keeps the parameters of commit d7a431a, on which it has no such tie;
+   the bench's expected code should take the forced difference as the model
+   sees it, which is not changed yet.
